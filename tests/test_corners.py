@@ -1,0 +1,68 @@
+# ----------------------------------------------------------------------------
+# test_corners.py    corners, kit and results table
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from illstep import corners, results
+
+
+def test_locked_corners():
+    assert corners.corner("tt")["vdd"] == 2.5
+    cold = corners.corner("slow_cold")
+    assert (cold["process"], cold["vdd"], cold["temp"]) == ("ss", 2.375, -40)
+    assert corners.corner("fast_hot")["temp"] == 85
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(ValueError, match="unknown corner 'nocorner'"):
+        corners.corner("nocorner")
+
+
+def test_unknown_kit_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(corners.LIMITS.read_text().replace('kit  = "ihp-sg13g2"', 'kit  = "nokit"'))
+    with pytest.raises(ValueError, match="kit 'nokit' is not supported"):
+        corners.load(path)
+
+
+def test_missing_or_garbled_limits_fail(tmp_path):
+    with pytest.raises(ValueError, match="no such limits file"):
+        corners.load(tmp_path / "absent.toml")
+    path = tmp_path / "limits.toml"
+    path.write_text("kit = \n")
+    with pytest.raises(ValueError, match="not readable"):
+        corners.load(path)
+
+
+def write_values(path, lines):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
+    return path
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_table_takes_the_worst_in_both_orders(tmp_path, order):
+    gains = ["ref_gain,tt,9.5,dB,schematic", "ref_gain,tt,8.5,dB,schematic"]
+    phases = ["rms_phase_error,tt,2.0,deg,schematic", "rms_phase_error,tt,4.0,deg,schematic"]
+    lines = [gains[order[0]], gains[order[1]], phases[order[0]], phases[order[1]]]
+    text = results.table(results.read_values(write_values(tmp_path / "v.csv", lines)), "tt", "run 1")
+    assert "| ref_gain | at least 8 | 8.5 | dB | schematic | run 1 |" in text
+    assert "| rms_phase_error | at most 5 | 4 | deg | schematic | run 1 |" in text
+    assert "| noise_figure | at most 5 | not measured |" in text
+
+
+def test_table_of_unknown_corner_fails(tmp_path):
+    values = results.read_values(write_values(tmp_path / "v.csv", ["ref_gain,tt,9,dB,schematic"]))
+    with pytest.raises(ValueError, match="unknown corner"):
+        results.table(values, "nokit_corner", "run 1")
+
+
+def test_garbled_values_fail(tmp_path):
+    with pytest.raises(ValueError, match="no values"):
+        results.read_values(tmp_path / "absent.csv")
+    with pytest.raises(ValueError, match="unreadable value"):
+        results.read_values(write_values(tmp_path / "v.csv", ["ref_gain,tt,high,dB,schematic"]))
+    bad = tmp_path / "bad.csv"
+    bad.write_text("name,value\nref_gain,9\n")
+    with pytest.raises(ValueError, match="header lacks"):
+        results.read_values(bad)
