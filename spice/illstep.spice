@@ -1,0 +1,43 @@
+* ----------------------------------------------------------------------------
+* illstep.spice    Illstep macro, leaf cells joined
+* ----------------------------------------------------------------------------
+
+.include passives.spice
+.include emitter_traces.spice
+
+.subckt illstep rfin rfout vcc gnd pd g4 g3 g2 g1 g0 iref iptat
+
+* RF path
+Xcore   b1 e1 tail e2 e3 out vc3 vb2 vb3 vcc gnd  illstep_core
+Xtraces tail e2 e3                                illstep_traces
+
+* ----------------------------------------------------------------------------
+* Input match
+* ----------------------------------------------------------------------------
+
+* The B-E capacitor lowers Q1's effective fT to about 3 times the band centre.
+* A conjugate match at full fT would give Q1 some 15 dB more transconductance,
+* and a -15 dBm input would then overdrive TAIL in the deep codes.
+Xcin    rfin  nin   cap_cmim  w=36.46e-6  l=36.46e-6  m=1
+Xlin    nin   b1    ind_q10   l=0.2n
+Xcbe    b1    e1    cap_cmim  w=14.09e-6  l=14.09e-6  m=1
+Xle     e1    gnd   ind_q10   l=0.2n
+
+* bias choke from the decoupled mirror output
+Xlch    bq1   b1    ind_q10   l=4n
+
+* ----------------------------------------------------------------------------
+* Output match
+* ----------------------------------------------------------------------------
+
+* shunt load and series DC block form a high-pass L section up from 50 Ohm
+Xlout   vcc   out   ind_q10   l=0.5n
+Xcout   out   rfout cap_cmim  w=12.86e-6  l=12.86e-6  m=1
+
+* bias and steering
+Xbias   iref bq1 vb2 vb3 pdi pdb vcc gnd              illstep_bias
+Xdac    g4 g3 g2 g1 g0 iptat vref vb3 pdi pdb vcc gnd  illstep_dac
+Xcbias  vref vb2 vb3 vc3 pdi pdb vcc gnd              illstep_cbias
+Xwake   pd pdi pdb bq1 vref vb2 vb3 vc3 vcc gnd       illstep_wake
+
+.ends illstep
