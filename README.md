@@ -55,6 +55,8 @@ The two commands below set everything up on a fresh machine.
 
 CI runs `.ci/run`, which installs what the project uses and calls `make check`. `make wakeup` times the wake-up at every corner and records it in runs/wakeup.txt.
 
+Neither long sweep has been recorded for this version yet. The compression sweep of `make typical` runs all 32 codes in one ngspice process, about 3 hours at the present bench speed, and runs/ holds no record until it has been run. `make corners`, `make layout`, `make model` and `make datasheet` are not built yet and stand on the pending list.
+
 ## 5. Files
 
 The repository is laid out as follows.
