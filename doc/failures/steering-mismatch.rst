@@ -5,7 +5,7 @@ Symptom
 -------
 
 In the sign-off run of commit cd872b0 the ten fixed-seed mismatch samples
-of the sparam bench at tt give rms amplitude errors from 0.139 to 0.418 dB,
+of the sparam bench at tt give rms amplitude errors from 0.127 to 0.418 dB,
 and seed 6 misses the 0.4 dB row. The nominal circuit gives 0.148 dB. This
 is the first recorded attempt at the row.
 

@@ -40,7 +40,51 @@ The macro's pins are listed in the following table.
 
 ## 3. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists of the five cells, simulated whole in ngspice by `signoff run signoff/illstep.toml` on a clean clone of commit cd872b0 (run "sign-off cd872b0", 2026-12-20). Nothing is drawn or extracted yet, and the model is not built, so no figure comes from an extracted layout or the model. The first table gives each row at the typical corner (for the mismatch rows, the worst of the ten seeds at tt). It was written by `python -m illstep.results` from that run's spec/values.csv.
+
+| Row | Limit | Figure | Unit | Source | Run |
+|---|---|---|---|---|---|
+| ref_gain | at least 8 | 9.873 | dB | schematic | sign-off cd872b0 |
+| rms_phase_error | at most 5 | 3.966 | deg | schematic | sign-off cd872b0 |
+| rms_amplitude_error | at most 0.4 | 0.148 | dB | schematic | sign-off cd872b0 |
+| noise_figure | at most 5 | 2.842 | dB | schematic | sign-off cd872b0 |
+| input_p1db | at least -15 | -11.67 | dBm | schematic | sign-off cd872b0 |
+| wakeup_time | at most 50 | 80.73 | ns | schematic | sign-off cd872b0 |
+| active_power | at most 30 | 22.41 | mW | schematic | sign-off cd872b0 |
+| input_return_loss (stretch) | at most -10 | -10.73 | dB | schematic | sign-off cd872b0 |
+| pd_current (stretch) | at most 5 | 0.02459 | uA | schematic | sign-off cd872b0 |
+| function_typical | at least 31 | 31 | steps | schematic | sign-off cd872b0 |
+| function | at least 31 | 31 | steps | schematic | sign-off cd872b0 |
+| stability | at least 1 | 1.001 |  | schematic | sign-off cd872b0 |
+| bias_loop | at most 20 | 0.09284 | % | schematic | sign-off cd872b0 |
+| model_agreement | at most 1.5 | not measured | deg |  | sign-off cd872b0 |
+| rms_phase_error_mismatch | at most 5 | 4.165 | deg | schematic | sign-off cd872b0 |
+| rms_amplitude_error_mismatch | at most 0.4 | 0.418 | dB | schematic | sign-off cd872b0 |
+
+The second table is the run's own table (spec/table.md), with the worst figure over tt, slow_cold and fast_hot and signoff's status for each row.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| reference-state S21, lowest over 10 to 15 GHz | at least 8 | 8.923 | dB | slow_cold | 8.923 | 10.008 | met on the schematic |
+| rms over the 32 states of each state's phase less the reference state's, highest over 10 to 15 GHz | at most 5 | 4.07 | deg | slow_cold | 3.823 | 4.07 | met on the schematic |
+| rms over the 32 states of each state's gain less the reference gain less 0.5 dB per code, highest over 10 to 15 GHz | at most 0.4 | 0.908 | dB | fast_hot | 0.148 | 0.908 | missed on the schematic |
+| reference-state noise figure at 12 GHz, from .noise | at most 5 | 2.995 | dB | slow_cold | 2.624 | 2.995 | met on the schematic |
+| input power at 12 GHz where the gain first departs 1 dB from its small-signal value either way, by swept-amplitude transient, lowest of the states swept | at least -15 | -11.923 | dBm | fast_hot | -11.923 | -11.234 | met on the schematic |
+| PD release to gain within 0.2 dB and phase within 2 deg of final under a 12 GHz tone, worst of codes 0 and 31 | at most 50 | 99.951 | ns | slow_cold | 66.44 | 99.951 | missed on the schematic |
+| supply power while active, from a transient | at most 30 | 22.405 | mW | tt | 22.405 | 22.405 | met on the schematic |
+| S11, highest over 10 to 15 GHz and all 32 states | at most -10 | -9.213 | dB | fast_hot | -12.252 | -9.213 | missed on the schematic (stretch) |
+| supply current with PD asserted, at 85 C | at most 5 | 0.02735 | uA | fast_hot temp=85 | 0.024588 | 0.02735 | met on the schematic (stretch) |
+| whole circuit on transistors: code steps at 12 GHz whose gain falls by 0.25 to 0.75 dB | at least 31 | 31 | steps | tt | 31 | 31 | met on the schematic |
+| whole circuit on transistors: code steps at 12 GHz whose gain falls by 0.25 to 0.75 dB | at least 31 | 31 | steps | tt | 31 | 31 | met on the schematic |
+| Edwards-Sinsky mu, lowest over 1 to 40 GHz and all 32 states | at least 1 | 1.0008 |  | fast_hot | 1.0008 | 1.0012 | met on the schematic |
+| overshoot of the input transistor's collector current after a 10% step of the reference current | at most 20 | 0.1885 | % | fast_hot | 0.029035 | 0.1885 | met on the schematic |
+| largest difference over 10 to 15 GHz between the model's and the transistors' rms phase error | at most 1.5 |  | deg |  |  |  | not measured |
+| rms_phase_error_mismatch | at most 5 | 4.165 | deg | tt sample 1 | 3.758 | 4.165 | met on the schematic |
+| rms_amplitude_error_mismatch | at most 0.4 | 0.418 | dB | tt sample 6 | 0.127 | 0.418 | missed on the schematic |
+
+The rows missed in that run are on the pending list with their best figures: rms_amplitude_error at slow_cold and fast_hot, rms_amplitude_error_mismatch (one seed of ten), wakeup_time (code 31) and model_agreement (no model yet). The main function, 31 good code steps at 12 GHz, is met at all three corners.
+
+The whole sign-off run took about 48 minutes for the specification check and about 20 more for the planted fault on 8 cores, against an aim of 30 minutes. Most of it is the sparam bench, which solves the whole macro's operating point for each of the 32 codes (about 13 minutes a run, thirteen runs with the mismatch seeds).
 
 ## 4. Use
 
