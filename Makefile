@@ -55,9 +55,8 @@ test: venv
 
 check: netlists venv
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "---- signoff/pending ----"
-	@cat signoff/pending
+	signoff run $(CONFIG); status=$$?; \
+	  echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 # ----------------------------------------------------------------------------
 # Long sweeps

@@ -84,7 +84,7 @@ The second table is the run's own table (spec/table.md), with the worst figure o
 
 The rows missed in that run are on the pending list with their best figures: rms_amplitude_error at slow_cold and fast_hot, rms_amplitude_error_mismatch (one seed of ten), wakeup_time (code 31) and model_agreement (no model yet). The main function, 31 good code steps at 12 GHz, is met at all three corners.
 
-The whole sign-off run took about 48 minutes for the specification check and about 20 more for the planted fault on 8 cores, against an aim of 30 minutes. Most of it is the sparam bench, which solves the whole macro's operating point for each of the 32 codes (about 13 minutes a run, thirteen runs with the mismatch seeds).
+The whole sign-off run took about 48 minutes for the specification check and 21 more for the planted fault on 8 cores, about 70 minutes in all against an aim of 30 minutes. Most of it is the sparam bench, which solves the whole macro's operating point for each of the 32 codes (about 13 minutes a run, thirteen runs with the mismatch seeds).
 
 ## 4. Use
 
