@@ -37,7 +37,11 @@ def codes_swept(deck):
 
 
 run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-deck = Path("benches/compression.sp").read_text()
+# the run's own deck, so a sweep that rewrites its code list is read as run
+deck_path = run_dir / "run.sp"
+if not deck_path.is_file():
+    deck_path = Path("benches/compression.sp")
+deck = deck_path.read_text()
 codes = codes_swept(deck)
 
 level_time = PERIODS_PER_LEVEL / FREQ
