@@ -292,26 +292,25 @@ The spread of Q1's current follows the bench's IREF, which is 1.2 V over
 an rppd string and moves with the resistor corner. The mirror ratio
 itself (70 by design) holds within 1.5 %.
 
-The wake-up figures are given in the following table. The tt run is
-with the final netlists. The slow_cold and fast_hot runs were made with
-the previous wake cell, which had no VB3 charge path, so they show only
-that the bench runs and prints there. The wakeup bench takes about 17
-minutes at each corner on this machine (17 min 25 s at tt).
+The wake-up figures are given in the following table. They come from
+the sign-off run of commit 0a79b8d on a clean clone (``signoff run
+signoff/illstep.toml``), with the final netlists at every corner. The
+wakeup bench takes about 17 minutes at each corner on this machine.
 
 ================  ========  =============  ========
 Figure            tt        slow_cold      fast_hot
 ================  ========  =============  ========
 settle_code00_ns  10.4      12.6           15.9
-settle_code31_ns  80.7      not settled    66.1
-settle_ns         80.7      not settled    66.1
+settle_code31_ns  80.7      99.95          66.4
+settle_ns         80.7      99.95          66.4
 ================  ========  =============  ========
 
 Code 0 settles in 10 to 16 ns. Code 31 is set by VB3, which follows
 the DAC's tap. The tap is grounded in power-down and charges through
 the string and the switch tree into the bases of the 96 Nx=10 VB3
 followers, so VB3 at code 31 reaches its final value only 60 to 80 ns
-after PD falls. At slow_cold it has not settled within the 100 ns
-record, and the post script exits with that message. The wake cell
+after PD falls, and at slow_cold it settles only at the end of the
+100 ns record. The wake cell
 cannot reach the tap through its ports, so the wakeup_time row is not
 met at any corner.
 

@@ -358,7 +358,9 @@ transient operating point that did not finish. The rerun with the revised
 cells completed all 32 codes and gives the figure above. The tt and
 slow_cold compression runs used the final 25-level sweep (-20 to +4 dBm),
 the fast_hot run the earlier 22-level sweep (-20 to +1 dBm) of the same
-step and grid.
+step and grid. The sign-off run of commit 0a79b8d gives every figure of the
+final netlists at the three corners (Illstep README, section 3), where the
+rms amplitude error reads 0.777 dB at slow_cold.
 
 The phase of codes 16 and 31 against code 0, from the S-parameter
 testbench, is given below.
