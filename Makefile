@@ -14,10 +14,10 @@ export PATH := $(VENV)/bin:$(PATH)
 CELLS    := illstep_core illstep_bias illstep_dac illstep_cbias illstep_wake
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/illstep.toml
-SIM      := build/signoff/illstep.sim
-ALL_CODES := $(shell seq -s ' ' 0 31)
 
-.PHONY: all netlists venv test check typical wakeup clean
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all netlists venv layout test check typical corners crossed wakeup clean
 
 all: netlists
 
@@ -34,6 +34,23 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+# Magic exits 0 even when the script stops on an error. The script deletes
+# its outputs first, so a missing GDS or trace table is the failure. The
+# inductance runs before the core's sign-off, because its bench includes it.
+layout: build/layout/illstep_core.gds
+
+build/layout/illstep_core.gds: layout/illstep_core.tcl build/xschem/illstep_core.spice $(VENV)/stamp
+	@mkdir -p build/layout
+	PYTHON_EXE=$(PYTHON) magic -dnull -noconsole -rcfile $(MAGICRC) layout/illstep_core.tcl \
+	  < /dev/null > build/layout/magic.log
+	@test -s build/layout/illstep_core.gds && test -s build/layout/illstep_core_traces.txt || \
+	  { echo "layout/illstep_core.tcl wrote no GDS, see build/layout/magic.log"; exit 1; }
+	$(PYTHON) -m illstep.inductance build/layout/illstep_core_traces.txt
 
 # ----------------------------------------------------------------------------
 # Python
@@ -53,37 +70,144 @@ $(VENV)/stamp: requirements.txt
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: netlists venv
+# Every configuration in signoff/ is run whole. The pending list is printed
+# whatever the verdict, and the worst status is kept.
+CONFIGS := $(sort $(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+check: netlists venv layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG); status=$$?; \
-	  echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+	status=0; \
+	for config in $(CONFIGS); do \
+	  PYTHON_EXE=$(PYTHON) signoff run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 # ----------------------------------------------------------------------------
 # Long sweeps
 # ----------------------------------------------------------------------------
 
-# sparam and noise as in sign-off, compression over all 32 codes
-typical: netlists venv
-	@mkdir -p runs
-	{ echo "make typical, $$(date -u '+%Y-%m-%d %H:%M UTC'), tt, schematic netlists"; \
-	  signoff sim $(CONFIG) sparam --corner tt --samples 0 && \
-	  signoff sim $(CONFIG) noise --corner tt --samples 0 && \
-	  signoff sim $(CONFIG) compression --corner tt --samples 0 && \
-	  rm -rf build/typical/compression && mkdir -p build/typical && \
-	  cp -r $(SIM).compression/spec/compression/tt build/typical/compression && \
-	  sed -i 's/^set codes = .*/set codes = ( $(ALL_CODES) )/' build/typical/compression/run.sp && \
-	  ( cd build/typical/compression && \
-	    SPICE_USERINIT_DIR=$(CURDIR)/$(SIM).compression/spice ngspice -b run.sp > run.log ) && \
-	  echo "compression, all 32 codes:" && \
-	  SIGNOFF_DIR=$(CURDIR)/build/typical/compression $(PYTHON) benches/compression.py; \
-	} 2>&1 | tee runs/typical.txt; test $${PIPESTATUS[0]} -eq 0
+# Each sweep runs its signoff sims side by side through illstep.sweeps, which
+# writes the record (header, then all that every run printed) before it
+# fails on any failed run. Every sim has its own --out. The cores of each
+# sweep add up to 8. A shorter trial can set CODES, the *_J core counts,
+# MISMATCH_SAMPLES and PARALLEL (runs at once) on the command line, and the
+# record's header then shows them.
+SWEEPS   := $(PYTHON) -m illstep.sweeps
+RECORD    = $(SWEEPS) run $(if $(PARALLEL),--parallel $(PARALLEL))
+SWEEP     = "make $@$(if $(MAKEOVERRIDES), $(MAKEOVERRIDES))"
+CODES    := $(shell seq -s , 0 31)
+TT_SIM   := signoff sim $(CONFIG) --samples 0 --corner tt
+PARALLEL :=
 
-wakeup: netlists venv
-	@mkdir -p runs
-	{ echo "make wakeup, $$(date -u '+%Y-%m-%d %H:%M UTC'), schematic netlists"; \
-	  for corner in tt slow_cold fast_hot; do \
-	    signoff sim $(CONFIG) wakeup --corner $$corner --samples 0 || exit 1; \
-	  done; } 2>&1 | tee runs/wakeup.txt; test $${PIPESTATUS[0]} -eq 0
+# dwell check of one code at tt: a swept run, then the levels within 2 dB of
+# its compression point and the first level held for 204 periods (17 ns,
+# three times the pair's 5.5 ns self-heating)
+HELD     := --at lead_periods=204 --at hold_periods=204
+dwell     = $(TT_SIM) compression -j 1 --at code=$(1) --out $(TYPICAL)/swept_$(1); \
+            window=$$($(SWEEPS) window $(TYPICAL)/swept_$(1) $(1)) && \
+            { $(TT_SIM) compression -j 1 --at code=$(1) $(HELD) $$window --out $(TYPICAL)/held_$(1); \
+              $(SWEEPS) dwell $(TYPICAL)/swept_$(1) $(TYPICAL)/held_$(1) $(1); }
+
+
+# ----------------------------------------------------------------------------
+# make typical: sparam, noise and all 32 codes' compression at tt, dwell check
+# ----------------------------------------------------------------------------
+
+TYPICAL  := build/typical
+TYPICAL_J := 5
+
+typical: netlists venv layout
+	@rm -rf $(TYPICAL) && mkdir -p $(TYPICAL)
+	$(RECORD) runs/typical.txt $(SWEEP) \
+	  '$(TT_SIM) sparam noise -j 1 --out $(TYPICAL)/small' \
+	  '$(TT_SIM) compression -j $(TYPICAL_J) --at code=$(CODES) --out $(TYPICAL)/compression' \
+	  '$(call dwell,0)' \
+	  '$(call dwell,31)'
+
+# ----------------------------------------------------------------------------
+# make corners: the same at slow_cold and fast_hot, and the mismatch seeds
+# ----------------------------------------------------------------------------
+
+CORNERS  := build/corners
+EXTREMES := --corner slow_cold,fast_hot --samples 0
+CORNERS_J := 4
+MISMATCH_J := 3
+MISMATCH_SAMPLES := 10
+
+corners: netlists venv layout
+	@rm -rf $(CORNERS) && mkdir -p $(CORNERS)
+	$(RECORD) runs/corners.txt $(SWEEP) \
+	  'signoff sim $(CONFIG) sparam noise $(EXTREMES) -j 1 --out $(CORNERS)/small' \
+	  'signoff sim $(CONFIG) compression $(EXTREMES) -j $(CORNERS_J) --at code=$(CODES) --out $(CORNERS)/compression' \
+	  'signoff sim $(CONFIG) sparam --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_J) --out $(CORNERS)/mismatch'
+
+# ----------------------------------------------------------------------------
+# make crossed: the shortest bench of each block at the crossed corners
+# ----------------------------------------------------------------------------
+
+# The crossings live in a configuration under build/, which CI does not run.
+CROSSED  := build/crossed
+CROSSINGS := slow_hot fast_cold hbt_wcs hbt_bcs
+# longest first, so the four cores stay busy to the end
+CROSSED_BENCHES := wakeup sparam steer_law supply bias_loop
+
+# The configuration is written at every run, so it always includes $(CONFIG)
+define crossings
+# crossed.toml    Illstep corners crossed, written by make crossed
+include = "$(CONFIG)"
+
+[[corner]]
+name    = "slow_hot"
+process = "ss"
+vdd     = 2.375
+temp    = 85
+res     = "wcs"
+cap     = "wcs"
+hbt     = "wcs"
+
+[[corner]]
+name    = "fast_cold"
+process = "ff"
+vdd     = 2.625
+temp    = -40
+res     = "bcs"
+cap     = "bcs"
+hbt     = "bcs"
+
+[[corner]]
+name    = "hbt_wcs"
+process = "tt"
+vdd     = 2.5
+temp    = 27
+hbt     = "wcs"
+
+[[corner]]
+name    = "hbt_bcs"
+process = "tt"
+vdd     = 2.5
+temp    = 27
+hbt     = "bcs"
+endef
+export crossings
+
+CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSINGS),'signoff sim \
+  build/crossed.toml $(bench) --corner $(corner) --samples 0 -j 1 --out $(CROSSED)/$(bench)_$(corner)'))
+
+crossed: netlists venv layout
+	@rm -rf $(CROSSED) && mkdir -p $(CROSSED)
+	@echo "$$crossings" > build/crossed.toml
+	signoff validate build/crossed.toml
+	$(SWEEPS) run --parallel $(or $(PARALLEL),4) runs/crossed.txt $(SWEEP) $(CROSSED_RUNS)
+
+# ----------------------------------------------------------------------------
+# make wakeup: the wake-up time at every corner
+# ----------------------------------------------------------------------------
+
+wakeup: netlists venv layout
+	@rm -rf build/wakeup && mkdir -p build/wakeup
+	$(RECORD) runs/wakeup.txt $(SWEEP) \
+	  'signoff sim $(CONFIG) wakeup --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/wakeup'
 
 clean:
 	rm -rf build

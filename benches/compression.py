@@ -13,14 +13,9 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from illstep import measure  # noqa: E402
 
-# ----------------------------------------------------------------------------
-# Tone grid, as in compression.sp
-# ----------------------------------------------------------------------------
-
 FREQ = 12e9
-FIRST_DBM = -20.0
-PERIODS_PER_LEVEL = 6
 MEASURED_PERIODS = 3
+LEVEL_PERIODS = 6
 R_SOURCE = 50.0
 
 
@@ -29,29 +24,61 @@ def fail(message):
     sys.exit(1)
 
 
-def codes_swept(deck):
-    match = re.search(r"^\s*set\s+codes\s*=\s*\(([^)]*)\)", deck, re.MULTILINE)
+def codes_swept(run_dir):
+    """The code that a sweep set, or else the deck's own list."""
+    single = os.environ.get("SIGNOFF_CODE", "")
+    if single:
+        try:
+            code = float(single)
+        except ValueError:
+            fail(f"SIGNOFF_CODE is {single!r}, not a code")
+        if code >= 0:
+            if code != int(code) or code > 31:
+                fail(f"SIGNOFF_CODE is {single}, not a code from 0 to 31")
+            return [int(code)]
+    deck_path = run_dir / "run.sp"
+    if not deck_path.is_file():
+        deck_path = Path("benches/compression.sp")
+    match = re.search(r"^\s*set\s+codes\s*=\s*\(([^)]*)\)", deck_path.read_text(), re.MULTILINE)
     if not match:
-        fail("no 'set codes = ( ... )' line in the deck")
-    return [int(word) for word in match.group(1).split()]
+        fail(f"no 'set codes = ( ... )' line in {deck_path}")
+    try:
+        return [int(word) for word in match.group(1).split()]
+    except ValueError:
+        fail(f"unreadable code list in {deck_path}: {match.group(1).strip()}")
+
+
+def schedule(run_dir, code):
+    """Input power, EMF peak, end time and length in periods of every level."""
+    name = f"compression_levels_{code}"
+    try:
+        table = measure.read_wrdata(run_dir / name)
+    except ValueError as error:
+        fail(str(error))
+    for column in ("pin_dbm", "emf_v", "end_s", "periods"):
+        if column not in table:
+            fail(f"{name} has no {column} column")
+    pin_dbm, emf_v, end_s, periods = (np.real(table[column]) for column in ("pin_dbm", "emf_v", "end_s", "periods"))
+    if len(pin_dbm) < 2 or np.any(np.diff(pin_dbm) <= 0) or np.any(np.diff(end_s) <= 0):
+        fail(f"{name} must rise in power and time over two or more levels")
+    expected = np.sqrt(8 * R_SOURCE * 1e-3 * 10 ** (pin_dbm / 10))
+    if np.any(np.abs(emf_v / expected - 1) > 1e-4):
+        fail(f"{name} holds an EMF that does not give its available power")
+    if np.any(periods < MEASURED_PERIODS + 1):
+        fail(f"every level of {name} must last more than {MEASURED_PERIODS} periods")
+    return pin_dbm, emf_v, end_s, periods
 
 
 run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-# the run's own deck, so a sweep that rewrites its code list is read as run
-deck_path = run_dir / "run.sp"
-if not deck_path.is_file():
-    deck_path = Path("benches/compression.sp")
-deck = deck_path.read_text()
-codes = codes_swept(deck)
-
-level_time = PERIODS_PER_LEVEL / FREQ
+codes = codes_swept(run_dir)
 
 # ----------------------------------------------------------------------------
 # Gain against available power, each code
 # ----------------------------------------------------------------------------
 
-results = {}
+results, drifts = {}, {}
 for code in codes:
+    pin_dbm, emf_v, end_s, periods = schedule(run_dir, code)
     try:
         table = measure.read_wrdata(run_dir / f"compression_{code}")
     except ValueError as error:
@@ -60,33 +87,43 @@ for code in codes:
         if name not in table:
             fail(f"compression_{code} has no {name} column")
     t = table["time"]
+    if t[-1] < end_s[-1] - 1e-12:
+        fail(f"compression_{code} stops at {t[-1]:.4g} s, before the last level ends at {end_s[-1]:.4g} s")
 
-    # the number of levels follows the record, the source check below ties
-    # each level to the grid
-    levels = int(round(t[-1] / level_time))
-    if levels < 2 or t[-1] < levels * level_time - 1e-12:
-        fail(f"compression_{code} stops at {t[-1]:.4g} s, inside a level")
-    pin_dbm = FIRST_DBM + np.arange(levels)
-    emf_peak = np.sqrt(8 * R_SOURCE * 1e-3 * 10 ** (pin_dbm / 10))
-
-    gain = []
-    for level in range(levels):
-        # the simulator may end a hair before the last level's nominal end
-        stop = min((level + 1) * level_time, t[-1])
+    def gain_db(stop, level):
         start = stop - MEASURED_PERIODS / FREQ
         amp = np.interp(0.5 * (start + stop), t, table["v(amp)"])
-        if abs(amp / emf_peak[level] - 1) > 1e-3:
-            fail(f"source level {level} is {amp:.4g} V, the grid expects {emf_peak[level]:.4g} V")
+        if abs(amp / emf_v[level] - 1) > 1e-3:
+            fail(f"source level {level} is {amp:.4g} V, the schedule gives {emf_v[level]:.4g} V")
         try:
             tone = measure.tone_phasor(t, table["v(rfout)"], FREQ, start, stop)
         except ValueError as error:
             fail(f"code {code}, level {level}: {error}")
-        gain.append(20 * np.log10(2 * abs(tone) / emf_peak[level]))
+        if tone == 0:
+            fail(f"code {code}, level {level}: no tone at the output")
+        return 20 * np.log10(2 * abs(tone) / emf_v[level])
+
+    gain = np.array([gain_db(end_s[level], level) for level in range(len(pin_dbm))])
     try:
-        results[code] = measure.input_p1db(pin_dbm, np.array(gain))
+        results[code] = measure.input_p1db(pin_dbm, gain)
     except ValueError as error:
         fail(f"code {code}: {error}")
+
+    # The levels that bracket a held code's point must both be held, or the
+    # point is read on a bias that still lags the drive.
+    held = np.nonzero(periods[1:] > LEVEL_PERIODS)[0] + 1
+    if held.size:
+        first, last = pin_dbm[held[0]], pin_dbm[held[-1]]
+        if not first <= np.floor(results[code]) <= np.ceil(results[code]) <= last:
+            fail(f"code {code} departs at {results[code]:.2f} dBm, outside its held levels {first:g} to {last:g} dBm")
+
+        # each held level read after its first 6 periods as well
+        starts = np.concatenate(([0.0], end_s[:-1]))
+        early = [gain_db(starts[level] + LEVEL_PERIODS / FREQ, level) for level in held]
+        drifts[code] = float(np.max(np.abs(gain[held] - early)))
 
 print(f"ip1db_dbm = {min(results.values()):.3f}")
 for code in sorted(results):
     print(f"ip1db_code{code:02d}_dbm = {results[code]:.3f}")
+for code in sorted(drifts):
+    print(f"held_drift_code{code:02d}_db = {drifts[code]:.4f}")

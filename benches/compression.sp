@@ -8,6 +8,23 @@ Illstep compression bench
 
 .param b4 = 0 b3 = 0 b2 = 0 b1 = 0 b0 = 0
 
+* A sweep may set code to run that code alone, lead_periods to lengthen the
+* first level, hold_periods to lengthen the held levels, and hold_from and
+* hold_to to hold the levels between them in place of each code's own.
+.param code = -1
+.param lead_periods = 48
+.param hold_from = 99 hold_to = 99 hold_periods = 24
+.csparam only = {code}
+.csparam lead = {lead_periods}
+.csparam held_from = {hold_from}
+.csparam held_to = {hold_to}
+.csparam held_periods = {hold_periods}
+
+* Fixed trapezoidal steps of 2 ps (about 42 a period). Near the compression
+* point they give the same gain departure as gear under its own error
+* control to 0.01 dB, in well under half the time.
+.option method=trap trtol=50 klu
+
 * supply and references
 Vcc     vcc   0     {vdd}
 Xiref   iref  0     bench_iref
@@ -31,24 +48,8 @@ Rg0     g0s   g0    1k
 * Stepped tone
 * ----------------------------------------------------------------------------
 
-* Source EMF peak for -20 to +4 dBm available, one level every 6 periods,
-* each new level ramped in over half a period. compression.py holds the same
-* grid and reads the last 3 periods of each level.
-Vamp    amp   0     pwl(
-+ 0 6.32456e-02  5.00000e-10 6.32456e-02  5.41667e-10 7.09627e-02  1.00000e-09 7.09627e-02
-+ 1.04167e-09 7.96214e-02  1.50000e-09 7.96214e-02  1.54167e-09 8.93367e-02  2.00000e-09 8.93367e-02
-+ 2.04167e-09 1.00237e-01  2.50000e-09 1.00237e-01  2.54167e-09 1.12468e-01  3.00000e-09 1.12468e-01
-+ 3.04167e-09 1.26191e-01  3.50000e-09 1.26191e-01  3.54167e-09 1.41589e-01  4.00000e-09 1.41589e-01
-+ 4.04167e-09 1.58866e-01  4.50000e-09 1.58866e-01  4.54167e-09 1.78250e-01  5.00000e-09 1.78250e-01
-+ 5.04167e-09 2.00000e-01  5.50000e-09 2.00000e-01  5.54167e-09 2.24404e-01  6.00000e-09 2.24404e-01
-+ 6.04167e-09 2.51785e-01  6.50000e-09 2.51785e-01  6.54167e-09 2.82508e-01  7.00000e-09 2.82508e-01
-+ 7.04167e-09 3.16979e-01  7.50000e-09 3.16979e-01  7.54167e-09 3.55656e-01  8.00000e-09 3.55656e-01
-+ 8.04167e-09 3.99052e-01  8.50000e-09 3.99052e-01  8.54167e-09 4.47744e-01  9.00000e-09 4.47744e-01
-+ 9.04167e-09 5.02377e-01  9.50000e-09 5.02377e-01  9.54167e-09 5.63677e-01  1.00000e-08 5.63677e-01
-+ 1.00417e-08 6.32456e-01  1.05000e-08 6.32456e-01  1.05417e-08 7.09627e-01  1.10000e-08 7.09627e-01
-+ 1.10417e-08 7.96214e-01  1.15000e-08 7.96214e-01  1.15417e-08 8.93367e-01  1.20000e-08 8.93367e-01
-+ 1.20417e-08 1.00237e+00  1.25000e-08 1.00237e+00
-+ )
+* The control block writes the source EMF's peak as a PWL of levels
+Vamp    amp   0     pwl(0 0 1 0)
 Bemf    emf   0     v = v(amp) * sin(2 * pi * 12e9 * time)
 Rs      emf   rfin  50
 Rl      rfout 0     50
@@ -60,7 +61,33 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set codes = ( 0 16 31 )
+if only >= 0
+  set codes = ( $&only )
+end
 
+* ----------------------------------------------------------------------------
+* Codes
+* ----------------------------------------------------------------------------
+
+* -20 to +8 dBm available in 1 dB steps. Code 16 expands by almost 1 dB
+* near 0 dBm at tt and comes back through its small-signal gain at +4 dBm,
+* so the sweep goes on until it has compressed.
+*
+* The tone rises from zero over 6 periods and holds -20 dBm for lead_periods
+* in all, so the input network's start-up ringing and the first bias shift
+* have died out before the small-signal gain is read. Every later level is
+* ramped in over half a period and lasts 6 periods, or hold_periods on the
+* held levels. compression.py reads the last 3 periods of each level from
+* the table written for each code.
+*
+* After each step the gain near the compression point keeps moving for a
+* few ns while the bias nodes follow the drive. On 6-period levels this
+* moved the points of codes 0 and 31 at tt by about 0.3 dB in the first
+* core. The levels about those two points, wide enough for tt, slow_cold and
+* fast_hot, are therefore held for hold_periods, and compression.py fails if
+* a point leaves them. Code 16 peaks within 0.05 dB
+* of a 1 dB expansion, so its point moves by more than 10 dB over the
+* corners, and it is read on 6-period levels.
 foreach code $codes
   setplot const
   let c = $code
@@ -76,9 +103,68 @@ foreach code $codes
   alterparam b0 = $&bit0
   reset
 
+  * held levels of this code
+  setplot const
+  let hold_low = held_from
+  let hold_high = held_to
+  if held_from > 90
+    if c = 0
+      let hold_low = -7
+      let hold_high = 0
+    end
+    if c = 31
+      let hold_low = -12
+      let hold_high = -7
+    end
+  end
+
+  * level schedule and the source PWL
+  setplot new
+  set schedule = $curplot
+  let period = 1/12e9
+  let levels = 29
+  let pin_dbm = vector(levels) - 20
+  let emf_v = sqrt(8 * 50 * 1e-3 * 10^(pin_dbm/10))
+  let periods = 0*pin_dbm + 6
+  let periods[0] = lead
+  let level = 1
+  while level < levels
+    if pin_dbm[level] >= hold_low
+      if pin_dbm[level] <= hold_high
+        let periods[level] = held_periods
+      end
+    end
+    let level = level + 1
+  end
+
+  let end_s = 0*pin_dbm
+  let tone = 0*vector(2 + 4*levels)
+  let tone[2] = 6*period
+  let tone[3] = emf_v[0]
+  let now = 0
+  let level = 0
+  while level < levels
+    if level > 0
+      let tone[4*level + 2] = now + period/2
+      let tone[4*level + 3] = emf_v[level]
+    end
+    let now = now + periods[level]*period
+    let end_s[level] = now
+    let tone[4*level + 4] = now
+    let tone[4*level + 5] = emf_v[level]
+    let level = level + 1
+  end
+  let stop = now + 2p
+  setscale pin_dbm
+  wrdata compression_levels_$code emf_v end_s periods
+  alter @vamp[pwl] = tone
+
+  * transient
   save v(rfout) v(amp) v(xdut.tail)
-  tran 4p 12.51n 0 4p
+  tran 2p $&stop 0 2p
   wrdata compression_$code v(rfout) v(amp) v(xdut.tail)
+  destroy $curplot
+  destroy $schedule
 end
 .endc
 

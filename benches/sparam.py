@@ -10,9 +10,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from illstep import measure  # noqa: E402
+from illstep import measure, parallel  # noqa: E402
 
 STATES = 32
+PARTS = 4
+
+# Operating-point paths tried in turn on a code whose run fails. Both reach
+# the same solution, to the same tolerances.
+OPTIONS = ("", ".options noopiter")
 PHASE_POINTS = [(16, 10e9), (16, 15e9), (31, 10e9), (31, 15e9)]
 
 
@@ -29,6 +34,25 @@ def at(freq, target):
 
 
 run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+# ----------------------------------------------------------------------------
+# Run the deck over the codes in parallel parts
+# ----------------------------------------------------------------------------
+
+# The whole macro's operating point takes 10 to 60 s a code, so every code
+# runs in its own ngspice process of one thread, four at a time, which keeps
+# a run under 20 minutes at fast_hot.
+if "--run" in sys.argv:
+    try:
+        decks = [parallel.macro_deck(Path("benches/sparam.sp").read_text(), [code],
+                                     os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.getcwd())
+                 for code in range(STATES)]
+    except (KeyError, ValueError) as error:
+        fail(f"cannot build the decks: {error}")
+    results = parallel.run(decks, run_dir, [r"sparam_\d+", r"dv_\d+"], PARTS, options=OPTIONS)
+    failed = [str(folder) for folder, code, _ in results if code]
+    if failed:
+        fail(f"ngspice failed in {', '.join(failed)}")
 
 # ----------------------------------------------------------------------------
 # Read every code

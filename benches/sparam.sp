@@ -34,6 +34,11 @@ Rl      rfout 0     50
 
 Xdut rfin rfout vcc 0 pd g4 g3 g2 g1 g0 iref iptat illstep
 
+* One operating point a code: the AC analysis keeps its own as a plot, from
+* which dV is read, because the whole macro's operating point takes most of
+* the run time.
+.options keepopinfo
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -54,14 +59,16 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alterparam b0 = $&bit0
   reset
 
-  op
-  let dv = v(xdut.vb3) - v(xdut.vb2)
-  wrdata dv_$code dv
-
-  ac lin 51 10e9 15e9
+  ac lin 26 10e9 15e9
   let s21 = 2*v(rfout)
   let s11 = 2*v(rfin) - 1
   wrdata sparam_$code s21 s11
+
+  * the AC analysis's own operating point, kept by keepopinfo
+  setplot previous
+  let dv = v(xdut.vb3) - v(xdut.vb2)
+  wrdata dv_$code dv
+  destroy all
 end
 .endc
 

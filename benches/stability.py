@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from illstep import measure  # noqa: E402
+from illstep import measure, sweeps  # noqa: E402
 
 STATES = 32
 
@@ -22,28 +22,36 @@ def fail(message):
 
 run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
 
+freq = None
 matrices = []
-lowest = []
 try:
     for code in range(STATES):
         table = measure.read_wrdata(run_dir / f"stability_{code}")
         for name in ("S_1_1", "S_1_2", "S_2_1", "S_2_2"):
             if name not in table:
                 fail(f"stability_{code} has no {name} column")
-        freq = np.real(table["frequency"])
-        if freq.min() > 1.01e9 or freq.max() < 39.99e9:
-            fail(f"stability_{code} does not span 1 to 40 GHz")
+        if freq is None:
+            freq = np.real(table["frequency"])
+            if freq.min() > 1.01e9 or freq.max() < 39.99e9:
+                fail(f"stability_{code} does not span 1 to 40 GHz")
+        elif len(table["frequency"]) != len(freq) or np.any(np.real(table["frequency"]) != freq):
+            fail(f"stability_{code} has another frequency grid")
         s = np.empty((len(freq), 2, 2), dtype=complex)
         s[:, 0, 0], s[:, 0, 1] = table["S_1_1"], table["S_1_2"]
         s[:, 1, 0], s[:, 1, 1] = table["S_2_1"], table["S_2_2"]
         matrices.append(s)
-        mu = measure.mu_factor(s)
-        lowest.append((float(mu.min()), code, freq[int(np.argmin(mu))]))
-    mu_min = measure.mu_min(np.array(matrices))
+    matrices = np.array(matrices)
+    mu = measure.mu_factor(matrices)
+    minima = sweeps.mu_minima(freq, mu, matrices[:, :, 1, 0])
 except ValueError as error:
     fail(str(error))
 
-worst = min(lowest)
-print(f"mu_min = {mu_min:.4f}")
-print(f"mu_min_code = {worst[1]}")
-print(f"mu_min_freq_ghz = {worst[2] / 1e9:.2f}")
+# the row's figure over 1 to 40 GHz, then the band and the rest apart
+print(f"mu_min = {measure.mu_min(matrices):.4f}")
+for prefix, key in (("mu_min", "all"), ("mu_band", "band"), ("mu_outside", "outside")):
+    value, at_hz, code, s21_db = minima[key]
+    if key != "all":
+        print(f"{prefix}_min = {value:.4f}")
+    print(f"{prefix}_code = {code}")
+    print(f"{prefix}_freq_ghz = {at_hz / 1e9:.2f}")
+    print(f"{prefix}_s21_db = {s21_db:.2f}")

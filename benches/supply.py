@@ -26,13 +26,16 @@ GROUPS = {
     "q1":            [("xdut.tail", "xdut.b1", "xdut.e1")],
     "q2":            [("xdut.out", "xdut.xcore.b2", "xdut.e2")],
     "q3":            [("xdut.vc3", "xdut.xcore.b3", "xdut.e3")],
-    "follower2":     [("vcc", "xdut.vref", "xdut.vb2")],
-    "follower3":     [("vcc", "xdut.xdac.tap", "xdut.vb3")],
+    "follower2":     [("vcc", "xdut.vb2b", "xdut.vb2")],
+    "follower3":     [("vcc", "xdut.tap", "xdut.vb3")],
     "bias_replica":  [("xdut.xbias.cr", "xdut.xbias.br", "0")],
     "bias_cascode":  [("xdut.xbias.d", "xdut.vb2", "xdut.xbias.cr")],
     "bias_helper":   [("xdut.xbias.hc", "xdut.xbias.d", "xdut.xbias.h")],
     "wake_diode":    [("xdut.xwake.a1", "xdut.xwake.a1", "xdut.xwake.ae")],
-    "wake_vb3":      [("xdut.xwake.c3", "xdut.xwake.t3", "xdut.xwake.e3")],
+    "hinge_replica": [("vcc", "xdut.xdac.t2", "xdut.qbe")],
+    "wake_sense":    [("vcc", "xdut.sense", "xdut.xwake.sense_low")],
+    "wake_hold":     [("vcc", "xdut.xwake.hold", "xdut.xwake.hold_low")],
+    "wake_floor":    [("vcc", "xdut.xwake.floor", "xdut.xwake.sense_low")],
 }
 
 

@@ -43,7 +43,8 @@ option numdgt=8
 save i(vdd) xdut.tail xdut.b1 xdut.e1 xdut.out xdut.xcore.b2 xdut.e2 xdut.vc3 xdut.xcore.b3 xdut.e3
 + vcc xdut.vref xdut.vb2 xdut.vb3 xdut.bq1
 + xdut.xbias.d xdut.xbias.cr xdut.xbias.br xdut.xbias.hc xdut.xbias.h
-+ xdut.xdac.tap xdut.xwake.a1 xdut.xwake.ae xdut.xwake.c3 xdut.xwake.t3 xdut.xwake.e3
++ xdut.tap xdut.xwake.a1 xdut.xwake.ae xdut.sense xdut.xwake.sense_low xdut.xwake.hold
++ xdut.xwake.hold_low xdut.xwake.floor xdut.vb2b xdut.xdac.t2 xdut.qbe
 
 * the PWL corners force short steps at each edge, 200 ps at most elsewhere
 tran 10p 500n 0 200p
@@ -52,7 +53,8 @@ let isupply = -i(vdd)
 wrdata supply_tran.txt isupply v(vcc) v(xdut.tail) v(xdut.b1) v(xdut.e1) v(xdut.out) v(xdut.xcore.b2) v(xdut.e2)
 + v(xdut.vc3) v(xdut.xcore.b3) v(xdut.e3) v(xdut.vref) v(xdut.vb2) v(xdut.vb3) v(xdut.bq1)
 + v(xdut.xbias.d) v(xdut.xbias.cr) v(xdut.xbias.br) v(xdut.xbias.hc) v(xdut.xbias.h)
-+ v(xdut.xdac.tap) v(xdut.xwake.a1) v(xdut.xwake.ae) v(xdut.xwake.c3) v(xdut.xwake.t3) v(xdut.xwake.e3)
++ v(xdut.tap) v(xdut.xwake.a1) v(xdut.xwake.ae) v(xdut.sense) v(xdut.xwake.sense_low) v(xdut.xwake.hold)
++ v(xdut.xwake.hold_low) v(xdut.xwake.floor) v(xdut.vb2b) v(xdut.xdac.t2) v(xdut.qbe)
 .endc
 
 .end

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# wakeup.py    settling time after PD release, codes 0 and 31
+# wakeup.py    settling and bias departures after PD release
 # ----------------------------------------------------------------------------
 
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from illstep import measure  # noqa: E402
@@ -13,21 +15,104 @@ from illstep import measure  # noqa: E402
 TONE_HZ = 12e9
 T_RELEASE = 41e-9
 FINAL_WINDOW = (6e-9, 12e-9)
+CODES = (0, 31)
+
+# Bias nodes are averaged over whole tone periods, because BQ1 and VC3
+# carry the tone.
+NODES = {"bq1": "xdut.bq1", "vref": "xdut.vref", "vb2": "xdut.vb2", "vb3": "xdut.vb3",
+         "tap": "xdut.tap", "vc3": "xdut.vc3"}
+DEPARTURE_AT = 30e-9
+AVERAGE_PERIODS = 12
+FC_THRESHOLD = 1.2
 
 
-def settle_ns(run, code):
-    final_run = measure.read_wrdata(run / f"wakeup_final{code:02d}.txt")
+def table(run, kind, code):
+    return measure.read_wrdata(run / f"wakeup_{kind}{code:02d}.txt")
+
+
+def column(data, net):
+    key = f"v({net})"
+    if key not in data:
+        raise ValueError(f"{key} is missing from the wake-up record")
+    return np.asarray(data[key], dtype=float)
+
+
+def window_mean(t, v, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if inside.sum() < 2:
+        raise ValueError(f"no samples between {start:.4g} and {stop:.4g} s")
+    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def finals(final_run):
+    t = final_run["time"]
+    return {name: window_mean(t, column(final_run, net), *FINAL_WINDOW) for name, net in NODES.items()}
+
+
+def departures_mv(wake, final, at):
+    """Each bias node and dV less its final value at `at` after release, in mV."""
+    half = AVERAGE_PERIODS / TONE_HZ / 2
+    start, stop = T_RELEASE + at - half, T_RELEASE + at + half
+    t = wake["time"]
+    values = {name: window_mean(t, column(wake, net), start, stop) for name, net in NODES.items()}
+    result = {name: (values[name] - final[name]) * 1e3 for name in NODES}
+    result["dv"] = result["vb3"] - result["vb2"]
+    return result
+
+
+def fast_charge_end(wake):
+    """First fall of FC through the threshold after release, in seconds."""
+    t, fc = wake["time"], column(wake, "xdut.xwake.fc")
+    high = np.nonzero((t > T_RELEASE) & (fc > FC_THRESHOLD))[0]
+    if len(high) == 0:
+        raise ValueError("FC never rises after release")
+    after = np.nonzero((t > t[high[0]]) & (fc < FC_THRESHOLD))[0]
+    if len(after) == 0:
+        raise ValueError("FC does not end within the record")
+    return float(t[after[0]])
+
+
+def dv_after_fast_charge_mv(wake, final, t_end):
+    """dV's departure when FC ends, and its largest departure from then on, in mV."""
+    t = wake["time"]
+    dv = column(wake, "xdut.vb3") - column(wake, "xdut.vb2") - (final["vb3"] - final["vb2"])
+    period = 1 / TONE_HZ
+    starts = np.arange(t_end, t[-1] - period, period / 4)
+    if len(starts) == 0:
+        raise ValueError("FC ends too close to the end of the record")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(t) * (dv[1:] + dv[:-1]) / 2)))
+    means = (np.interp(starts + period, t, integral) - np.interp(starts, t, integral)) / period
+    worst = means[np.argmax(np.abs(means))]
+    return float(means[0] * 1e3), float(worst * 1e3)
+
+
+def settle_ns(wake, final_run):
     final = measure.tone_phasor(final_run["time"], final_run["v(rfout)"], TONE_HZ, *FINAL_WINDOW)
-    wake = measure.read_wrdata(run / f"wakeup_wake{code:02d}.txt")
     return measure.settle_time(wake["time"], wake["v(rfout)"], TONE_HZ, T_RELEASE, final) * 1e9
 
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    times = {code: settle_ns(run, code) for code in (0, 31)}
-    print(f"settle_code00_ns = {times[0]:.6g}")
-    print(f"settle_code31_ns = {times[31]:.6g}")
-    print(f"settle_ns = {max(times.values()):.6g}")
+    figures = {}
+    times = {}
+    for code in CODES:
+        final_run, wake = table(run, "final", code), table(run, "wake", code)
+        final = finals(final_run)
+        times[code] = settle_ns(wake, final_run)
+        figures[f"settle_code{code:02d}_ns"] = times[code]
+        for name, value in departures_mv(wake, final, DEPARTURE_AT).items():
+            figures[f"departure_code{code:02d}_{name}_mv"] = value
+        t_end = fast_charge_end(wake)
+        at_end, worst = dv_after_fast_charge_mv(wake, final, t_end)
+        figures[f"fast_charge_code{code:02d}_ns"] = (t_end - T_RELEASE) * 1e9
+        figures[f"dv_fc_end_code{code:02d}_mv"] = at_end
+        figures[f"dv_after_fc_code{code:02d}_mv"] = worst
+    figures["settle_ns"] = max(times.values())
+
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            sys.exit(f"wakeup: {name} is not finite")
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

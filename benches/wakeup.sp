@@ -10,10 +10,14 @@ Illstep wake-up bench
 * Timing and levels
 * ----------------------------------------------------------------------------
 
-* The wake runs start from the active operating point and assert PD at 1 ns,
-* because the powered-down operating point does not converge with the HBTs
-* at zero current. 40 ns of power-down discharge every bias node to within
-* a few per cent (VREF is the slowest, about 10 ns).
+* The wake runs start from a fully discharged macro, every node at 0 V
+* (uic), and ramp VCC and PD together over 2 ns, because the powered-down
+* operating point does not converge with the HBTs at zero current, and a
+* release 40 ns after a PD assertion from the active state would still find
+* VREF at 0.42 V. A step of VCC from 0 V stops on a too-small timestep at
+* slow_cold. The 41 ns before release let the PD buffers and the one-shot's
+* delay node settle. The reference runs start from the active operating
+* point at full VCC.
 .param trel  = 41n
 .param ton   = 37n
 .param pdon  = 1
@@ -37,7 +41,7 @@ Illstep wake-up bench
 
 Xdut  rfin rfout vcc 0 pd g4 g3 g2 g1 g0 iref iptat  illstep
 
-Vdd   vcc   0  {vdd}
+Vdd   vcc   0  pwl(0 {vdd * (1 - pdon)} 2n {vdd})
 Xiref iref  0  bench_iref
 Xipt  iptat 0  bench_iptat
 
@@ -45,7 +49,7 @@ Vsrc  rfsrc 0  sin(0 {vtone} 12g {ton})
 Rsrc  rfsrc rfin  50
 Rload rfout 0     50
 
-Vpd   pds 0  pwl(0 0 1n 0 1.1n {pdlev} {trel} {pdlev} {trel + 0.1n} 0)
+Vpd   pds 0  pwl(0 0 2n {pdlev} {trel} {pdlev} {trel + 0.1n} 0)
 Rpd   pds pd 1k
 Vg4   g4s 0  {glev}
 Vg3   g3s 0  {glev}
@@ -63,7 +67,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save rfout xdut.bq1 xdut.vb2 xdut.vb3
+* bias nodes for their departures from final at 30 ns, and the one-shot
+save rfout xdut.bq1 xdut.vref xdut.vb2 xdut.vb3 xdut.tap xdut.vc3 xdut.xwake.fc
 
 * settled reference runs, PD low throughout
 alterparam pdon = 0
@@ -71,13 +76,13 @@ alterparam ton = 0
 alterparam g31 = 0
 reset
 tran 8p 12n 0 8p
-wrdata wakeup_final00.txt v(rfout)
+wrdata wakeup_final00.txt v(rfout) v(xdut.bq1) v(xdut.vref) v(xdut.vb2) v(xdut.vb3) v(xdut.tap) v(xdut.vc3)
 destroy all
 
 alterparam g31 = 1
 reset
 tran 8p 12n 0 8p
-wrdata wakeup_final31.txt v(rfout)
+wrdata wakeup_final31.txt v(rfout) v(xdut.bq1) v(xdut.vref) v(xdut.vb2) v(xdut.vb3) v(xdut.tap) v(xdut.vc3)
 destroy all
 
 * wake-up runs
@@ -85,14 +90,16 @@ alterparam pdon = 1
 alterparam ton = 37e-9
 alterparam g31 = 0
 reset
-tran 8p 141n 35n 8p
-wrdata wakeup_wake00.txt v(rfout) v(xdut.bq1) v(xdut.vb2) v(xdut.vb3)
+tran 8p 141n 35n 8p uic
+wrdata wakeup_wake00.txt v(rfout) v(xdut.bq1) v(xdut.vref) v(xdut.vb2) v(xdut.vb3) v(xdut.tap)
++ v(xdut.vc3) v(xdut.xwake.fc)
 destroy all
 
 alterparam g31 = 1
 reset
-tran 8p 141n 35n 8p
-wrdata wakeup_wake31.txt v(rfout) v(xdut.bq1) v(xdut.vb2) v(xdut.vb3)
+tran 8p 141n 35n 8p uic
+wrdata wakeup_wake31.txt v(rfout) v(xdut.bq1) v(xdut.vref) v(xdut.vb2) v(xdut.vb3) v(xdut.tap)
++ v(xdut.vc3) v(xdut.xwake.fc)
 .endc
 
 .end

@@ -1,3 +1,7 @@
+..  --------------------------------------------------------------------------
+..  bias_wake.rst    bias mirror, wake cell and their results
+..  --------------------------------------------------------------------------
+
 Illstep bias and wake-up cells
 ==============================
 
@@ -50,6 +54,7 @@ IREF    in         100 uA reference, into the pin
 BQ1     out        Q1 base bias, decoupled, to the bias choke
 VB2     sink       400 uA follower sink
 VB3     sink       200 uA follower sink
+QBE     sink       1.45 mA sink of the DAC's beta replica QB
 PD      in         high in power-down
 PDB     in         complement of PD
 VCC     supply     2.375 to 2.625 V
@@ -83,6 +88,9 @@ CD             cap_cmim 20x20 um   0.6 pF dominant pole on D
 CWI            cap_cmim 4x4 um     IREF wire load
 MSI, MSD, MSB  hv NMOS 2/0.45 um   power-down switches on IREF, D and BQ1
 MSP            hv PMOS 2/0.45 um   holds the PMOS mirror off
+MNQB           hv NMOS 116/1 um    58 fingers of the 25 uA unit, 1.45 mA, so the
+               ng=58               replica's sink follows Q1's tail over the
+                                   resistor corner
 =============  ==================  =============================================
 
 1.2 Operating point
@@ -120,13 +128,13 @@ between D and QH) in a scratch testbench with a stand-in Q1, the 4 nH
 choke and a 50 Ohm source through 1 pF on Q1's base. The results are
 given in the following table.
 
-===========  ==================  ============
+===========  ===================  ============
 Temperature  Unity-gain crossing  Phase margin
-===========  ==================  ============
--40 C        1.73 GHz            69 deg
-27 C         1.45 GHz            72 deg
-85 C         1.24 GHz            74 deg
-===========  ==================  ============
+===========  ===================  ============
+-40 C        1.73 GHz             69 deg
+27 C         1.45 GHz             72 deg
+85 C         1.24 GHz             74 deg
+===========  ===================  ============
 
 3. Power-down
 -------------
@@ -142,12 +150,18 @@ is briefly reversed by up to 0.6 V, well inside the 1.6 V rating.
 
 The wake cell buffers the PD pin into PD and PDB for the other cells
 with three hv CMOS inverters. A one-shot FC is high from PD falling
-until an RC delay (RDL, 20.5 kOhm, and CDL, 1.0 pF) crosses the
-threshold of the inverter I4, about 18 ns later at tt. FC is the NOR of
-PD and the delayed, inverted PD, so it never fires on entry into
-power-down. MPDL resets the delay node DL to VCC on entry into
-power-down, so the one-shot has its full length after a short
-power-down.
+until an RC delay (RDL, 16 kOhm, and CDL, 1.0 pF) crosses the threshold
+of the inverter I4, 15.5 ns later at tt, 18.4 ns at slow_cold and
+13.4 ns at fast_hot. FC is the NOR of PD and the delayed, inverted PD,
+so it never fires on entry into power-down. MPDL resets the delay node
+DL to VCC on entry into power-down, so the one-shot has its full length
+after a short power-down.
+
+The cell charges two nodes on wake. BQ1 is held by a replica diode
+while FC is high, and TAP, the base node of the VB3 follower array, is
+held at a copy of the selected string tap from PD falling until about
+30 ns after FC ends. The other bias nodes are charged by their own
+drivers (4.5).
 
 The cell ports are listed in the following table.
 
@@ -158,10 +172,9 @@ PDIN    in         PD pin of the macro, high = power-down
 PD      out        buffered PD to the other cells
 PDB     out        complement of PD
 BQ1     inout      fast charge of Q1's bias node
-VREF    inout      no connection (see 4.3)
-VB2     inout      no connection (see 4.3)
-VB3     inout      fast charge of VB3 (see 4.2)
-VC3     inout      no connection (see 4.3)
+VB3     inout      3 pF of decoupling, grounded in power-down
+TAP     inout      fast charge of the VB3 follower's base
+SENSE   in         the DAC's sense-tree output (4.3)
 VCC     supply
 GND     ground
 ======  =========  ===================================================
@@ -181,39 +194,125 @@ the bias loop holds afterwards, and RS and CBQ absorb the hand-over in
 about 1 ns. DQ is fed through MPQ and RQ only while FC is high, so it
 draws no current outside the wake-up.
 
-4.2 Fast charge of VB3
+4.2 Fast charge of TAP
 ~~~~~~~~~~~~~~~~~~~~~~
 
-VB3's final value depends on the code and on the DAC's tap, so no fixed
-level in the wake cell is its final value, and a path released away
-from it would step dV by tens of mV. The VB3 charge follower QF3
-(4 x Nx=1) therefore takes its base from a divider at 0.88 VCC (RT3 and
-RB3, switched at the top by MPT3, so the base rests at ground outside
-FC) and aims about 110 mV under VB3's lowest final
-value (code 0) at every corner, since both track VCC less one VBE. It
-reaches VB3 through the PMOS pass MPS3 (16 um, because VB3 sits near
-1.7 V where an NMOS pass has no gate drive) and lifts VB3 most of the
-way from ground. It is already off when FC ends, so its release moves
-neither VB3 nor dV, and the DAC's follower completes the charge from
-below. MNE3 grounds the follower's isolated emitter in power-down.
+TAP's final value is the selected string tap less the drop of the VB3
+follower's base current (about 0.3 uA at tt) across the five switches
+of the tap tree, 1.1 mV at tt. Only the DAC's own path holds that
+level, and through that path TAP recharges from ground with the tree's
+time constant, 7.4 ns at tt for code 31 with the first string at the
+full IPTAT current and about twice that with the present string at half the
+current, and far longer for the deeper codes (design review, finding W2). VB3 follows TAP less one VBE,
+and dV at code 31 moves the gain by about 0.25 dB per mV. The wake cell
+therefore takes the selected tap from a second, lightly loaded tree in
+the DAC (4.3) and copies it onto TAP through a switch.
 
-4.3 Nodes without a charge path
+- The sense tree passes the selected tap to SENSE. SENSE carries only
+  the base current of the sense shifter QLS, and the sense tree's
+  switches are a fifth of the main tree's width, so SENSE lies below the
+  tap by about the main tree's drop, which is TAP's own final value.
+- A buffer copies SENSE to HOLD. Matched NPN followers (QLS and QLH)
+  shift both inputs down by one VBE, an NPN pair with a PMOS mirror load
+  (QPS, QPH, MPM1 and MPM2) drives the output PMOS MPO, and MNO sinks a
+  fixed 240 uA. The feedback comes from HOLD alone and the Miller
+  capacitor CCM sets the bandwidth, so TAP's capacitance is outside the
+  loop. HOLD follows SENSE to within 0.3 mV from 2.14 V to 35 mV below
+  VCC at tt, from 2.02 V to 25 mV below VCC at slow_cold and from 2.28 V
+  to 50 mV below VCC at fast_hot (plain DC runs of the cell,
+  ``build/wake_work/q/cm2_CORNER.sp``).
+- The PMOS switch MSW joins HOLD to TAP, and MNRP closes it within 1 ns
+  of PD falling. MPO gives about 3 mA while TAP is low, and TAP then
+  settles onto HOLD through the switch's 350 Ohm. The switch is not
+  made wider, because its lower resistance makes the buffer ring with
+  TAP's capacitance.
+- When FC ends, RRP and CRP raise the switch's gate slowly, and it opens
+  about 30 ns later. The charge that the rising gate releases returns to
+  HOLD through the switch while it conducts. The NMOS dummy MND on TAP,
+  which never conducts at TAP's level, takes the opposite ramp from FC
+  through RRPB and CRPB and cancels the overlap charge. HOLD is then
+  within a fraction of a millivolt of TAP's final value, so the switch
+  carries almost no current when it opens, and the DAC's own path holds
+  TAP from then on.
+- While TAP is low, the main tree draws its charging current through the
+  string above the selected tap, about 4 kOhm for code 0, and pulls that
+  tap and SENSE towards ground, out of the buffer's range. A second
+  follower (QLF) from FLOOR, about 0.45 V below VCC, shares SENSE_LOW with
+  QLS, so the buffer first lifts TAP to FLOOR and then follows SENSE as
+  the tree current falls. FLOOR is 0.19 V to 0.21 V under code 0's TAP
+  level at the three corners, where QLF carries under 0.1 % of the
+  shifter current.
+- CVB3 (3 pF) keeps the VB3 follower array conducting while TAP rises.
+  Without it, VB3 follows TAP through the array's base-emitter
+  capacitance with the followers off, and the 200 uA sink then takes
+  several nanoseconds to bring VB3 down, dragging TAP with it.
+
+The buffer is biased whenever PD is low and draws 0.66 mA from VCC at
+tt (0.55 mA at slow_cold and 0.78 mA at fast_hot), which counts in the
+active power. With PD high, MPR removes its bias, MPDR and MPMR hold the
+PMOS gates at VCC, and MNSE, MNHO and MNV3 ground SENSE, HOLD and VB3,
+so no follower's base floats at VCE = VCC.
+
+4.3 Sense tree in the DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sense tree in illstep_dac is a second tap tree beside the main one.
+Each of its 62 switches MS<k>_<j> is an sg13_hv_pmos (w=2u l=0.45u ng=1)
+with the gate and string tap of the main switch MT<k>_<j> and its body at
+VCC, and its output is the DAC's port SENSE. The sense width sets the copy
+of the main tree's drop from QLS's base current, and it must follow any
+change of the main switches' width, QLS's current (60 uA) or the VB3
+follower's (200 uA). QLS's base current flows through the
+selected tap, which lowers every tap by that current times the string
+above it (0.66 mV at code 0 at tt), and the string's grading includes it
+(section 6 of "Steering DAC and cascode-base bias").
+
+4.4 Device sizes
+~~~~~~~~~~~~~~~~
+
+The sizes of the TAP path and their reasons are listed in the following
+table. The bias reference gives units of about 30 uA at tt.
+
+==========  =====================  ==============================================
+Device      Size                   Reason
+==========  =====================  ==============================================
+QLS, QLH    4 x npn13G2 Nx=1 each  matched shifters, 60 uA each
+QLF         npn13G2 Nx=1           floor follower, off at every final value
+QPS, QPH    4 x npn13G2 Nx=1 each  input pair, 120 uA tail
+MPM1, MPM2  hv PMOS 20/1 um        mirror load, 1 um for a small offset
+MPO         hv PMOS 100/0.45 um    3 mA while TAP is low
+MNO         8 x hv NMOS 2/1 um     240 uA, pulls HOLD down after an overshoot
+CCM         cap_cmim 5x5 um        40 fF Miller capacitor
+MSW         hv PMOS 20/0.45 um     350 Ohm from HOLD to TAP
+MND         hv NMOS 16/0.45 um     cancels MSW's overlap charge
+RRP, RRPB   rppd 0.5x130 um        67 kOhm, with CRP and CRPB (0.3 pF) the switch
+                                   opens 30 ns after FC
+RF          rppd 1x44 um           FLOOR about 0.45 V below VCC
+CVB3        cap_cmim 45x45 um      3 pF on VB3
+==========  =====================  ==============================================
+
+4.5 Nodes without a charge path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The other bias and decoupling nodes are charged by their own drivers,
-which are faster than any switched path that could be aimed at their
-final values:
+The other bias and decoupling nodes are charged by their own drivers:
 
-- VREF charges through the divider's 127 Ohm top leg and carries only
-  0.6 pF, so it is within 15 mV of its final value 5 ns after PD falls.
-  Its remaining rise follows the load of the DAC string and reaches VB2
-  and VB3 alike.
-- VB2 is charged by its own 48-instance follower array within 5 ns.
+- VREF charges through the divider's 127 Ohm top leg, and its remaining
+  rise follows the string's charging current. It is about 50 mV low 4 ns
+  after PD release and within 1 mV 30 ns after it (wakeup testbench, tt).
+- VB2 is charged by its 96-instance follower array, whose base takes VREF
+  through RO (88 string units). RO with the followers' collector-base
+  capacitance sets a tail of about 5.5 ns, about that of the string's
+  own, and VB2 is 8.7 mV low 30 ns after release at tt.
+- VB3 follows TAP less one VBE through the VB3 follower array.
 - VC3 rests at VCC through the 66 Ohm collector resistor in power-down
   and settles with a 0.5 ns time constant once Q3 conducts.
 - The IREF node carries about 0.3 pF of NMOS gates besides the bench's
   own 0.2 pF, which IREF charges in about 5 ns. The bias cell has no FC
   input, so it cannot be switched.
+
+A PMOS across RO, closed while FC is high, charged VB2 at once but left
+dV further from its final value, because the string's tail remained
+(design failure note "Wake-up: a bypass of RO that unbalanced dV").
 
 5. Testbenches
 --------------
@@ -232,18 +331,26 @@ supply
   run.
 
 wakeup
-  Starts from the active operating point, asserts PD at 1 ns and
-  releases it at 41 ns, under a -30 dBm tone that starts at 37 ns. The
+  Starts from a fully discharged macro with PD asserted (every node at
+  0 V, uic) and releases PD at 41 ns, under a -30 dBm tone that starts at
+  37 ns. The
   final phasor of each code comes from a separate 12 ns run from the
   active operating point, over its last 6 ns. Settling is taken from
   PD release with a tolerance of 0.2 dB and 2 deg. The power-down
   operating point does not converge with the HBTs at zero current, which
-  is why each wake-up run first enters power-down from the active state.
+  is why each wake-up run starts from initial conditions. A release 40 ns
+  after a PD assertion from the active state found VREF still at 0.42 V,
+  which flattered the wake-up (design review, finding W3).
   Every run uses trapezoidal steps of a fixed 8 ps, so the wake and
   final runs share one discretisation and its error cancels in the
   ratio. Gear at the same steps loses 0.8 dB and 10 deg and lets the
   error vary with the step, and at its own error control it needs
-  2.4 ps steps and about three times the run time.
+  2.4 ps steps and about three times the run time. The same runs give
+  each bias node's departure from its final value 30 ns after PD
+  release, averaged over 12 tone periods, with the final value averaged
+  over the last 6 ns of the separate run. They also give the length of
+  FC, dV's departure when FC ends and its largest departure from then
+  to the end of the record.
 
 bias_loop
   Steps IREF by 10 % at 20 ns (1.2 V to 1.32 V over the rppd string in
@@ -254,92 +361,54 @@ bias_loop
 6. Results
 ----------
 
-Every figure below was made by ``signoff sim signoff/illstep.toml
-BENCH --corner CORNER --samples 0`` on the schematic netlists of all
-five cells. The supply bench also runs each corner again at 85 C for
-the power-down row. The following table gives the supply figures with
-the final netlists.
+The sign-off figures of the bias and wake cells (active power, power-down
+current, bias loop and wake-up time at every corner) are given in the
+Illstep README, section 3.
 
-========================  ========  =========  ========
-Figure                    tt        slow_cold  fast_hot
-========================  ========  =========  ========
-active_mw                 22.41     19.22      26.00
-pd_ua (at the corner)     0.015     0.014      0.024
-pd_ua (at 85 C)           0.021     0.022    0.024
-vbe_reverse_max_v         0.54      0.38     0.71
-vce_max_bias_replica_v    1.01      0.75      1.27
-vce_max_bias_cascode_v    0.77      1.17      0.39
-vce_max_bias_helper_v     2.50      2.38      2.63
-vce_max_wake_diode_v      0.30      0.00      0.33
-vce_max_wake_vb3_v        2.50      2.38      2.63
-========================  ========  =========  ========
+Before the testbench started from a fully discharged macro, it released PD
+40 ns after asserting it from the active state. The following table gives
+code 31 on that testbench with the present cells, from ``signoff sim
+signoff/illstep.toml wakeup --corner CORNER --samples 0``. The departures
+are taken 30 ns after PD release, each less the node's final value.
 
-The VCE maxima of the helper and the VB3 charge follower are reached in
-power-down, where their bases are grounded and they carry no current.
-While active the helper sits near 1.0 V.
+==========================  ========  =========  ========
+Figure                      tt        slow_cold  fast_hot
+==========================  ========  =========  ========
+settle_code31_ns            30.32     46.74      37.86
+settle_code00_ns            13.70     15.74      11.82
+departure_code31_vb2_mv     -8.71     -18.66     -3.45
+departure_code31_tap_mv     -7.38     -10.06     -5.44
+departure_code31_dv_mv      0.73      7.89       -2.49
+==========================  ========  =========  ========
 
-The bias loop figures are given in the following table.
-
-========================  ========  =========  ========
-Figure                    tt        slow_cold  fast_hot
-========================  ========  =========  ========
-iq1_ma                    6.969   6.321    7.655
-mirror_ratio              70.25   69.06    70.80
-overshoot_pct             0.093   0.029    0.189
-========================  ========  =========  ========
-
-The spread of Q1's current follows the bench's IREF, which is 1.2 V over
-an rppd string and moves with the resistor corner. The mirror ratio
-itself (70 by design) holds within 1.5 %.
-
-The wake-up figures are given in the following table. They come from
-the sign-off run of commit 0a79b8d on a clean clone (``signoff run
-signoff/illstep.toml``), with the final netlists at every corner. The
-wakeup bench takes about 17 minutes at each corner on this machine.
-
-================  ========  =============  ========
-Figure            tt        slow_cold      fast_hot
-================  ========  =============  ========
-settle_code00_ns  10.4      12.6           15.9
-settle_code31_ns  80.7      99.95          66.4
-settle_ns         80.7      99.95          66.4
-================  ========  =============  ========
-
-Code 0 settles in 10 to 16 ns. Code 31 is set by VB3, which follows
-the DAC's tap. The tap is grounded in power-down and charges through
-the string and the switch tree into the bases of the 96 Nx=10 VB3
-followers, so VB3 at code 31 reaches its final value only 60 to 80 ns
-after PD falls, and at slow_cold it settles only at the end of the
-100 ns record. The wake cell
-cannot reach the tap through its ports, so the wakeup_time row is not
-met at any corner.
-
-The wake-up budget compares with the tt run as follows.
-
-=======================================  ======  ===============
-Phase                                    Budget  Measured at tt
-=======================================  ======  ===============
-PD buffers and switches (FC rises)       2 ns    1 ns
-fast charge (FC high)                    15 ns   18 ns
-bias tails, self-heating, dV settling    25 ns   code 0 settled
-                                                 at 10.4 ns
-margin                                   8 ns
-total                                    50 ns   80.7 ns (code 31)
-=======================================  ======  ===============
+From the fully discharged start, code 31 settled in 32.8 ns at tt in the
+same testbench deck run once for code 31 alone, with VB2 -1.59 mV, TAP
+-1.48 mV and dV -0.02 mV off 30 ns after release. A whole-macro mismatch
+sample of the wakeup testbench (``--samples 2``) did not finish within
+signoff's 60 minutes on the loaded machine, so no mismatch figure exists.
 
 7. Open items
 -------------
 
-- The wakeup_time row is missed at code 31 at every corner, because the
-  DAC's tap settles in 60 to 80 ns after power-down.
-- FC lasts 18 ns at tt against 15 ns in the budget. RDL can be shortened
-  to about 17 kOhm once the tap no longer dominates.
-- RER and RRL copy the series losses of the 0.2 nH degeneration
-  inductor and the 4 nH choke as the macro models them, and must follow
-  any change of those inductors.
+The wake path's open findings are those of the design review's section 4
+(W1 to W8), and each stands in signoff/pending. In short:
+
+- The hold buffer's offset is not trimmed. About 2.6 mV at 1 sigma (hand
+  estimate) reaches dV at code 31 while MSW conducts, and beyond about
+  1.3 mV code 31 settles after 50 ns at tt (W1).
+- Codes between 0 and 31 settle more slowly, because TAP hangs on up to
+  4.5 kOhm of tree and string once MSW opens (W2). The wakeup row names
+  codes 0 and 31 only.
+- VB2's tail and the string's tail are both about 5.5 ns at tt but do not
+  track over the corners (W4), so the slow corners keep less margin.
+- A PD pulse shorter than about 6 ns gives no fast charge (W5), and FC does
+  not fire on a supply ramp with PD low (W6).
+- RER and RRL copy the series losses of the 0.2 nH degeneration inductor
+  and the 4 nH choke as the macro models them, and must follow any change
+  of those inductors.
 - At fast_hot the replica's cascode QC runs at only 0.39 V of VCE,
   because D (two VBE) falls faster with temperature than VB2. The mirror
   ratio still holds there, but the margin is small.
 - The loop stability figures of section 2 come from a scratch testbench
-  at the tt process; the bias_loop bench shows the step response at
+  at the tt process; the bias_loop testbench shows the step response at
   every corner.

@@ -18,17 +18,20 @@ state.
 
 Q3's base is fed through a 1 kOhm rppd resistor and is left open at RF, so
 Q3's emitter admittance is about alpha·gm3 with
-alpha = (Cmu3 + Cx)/(Cpi3 + Cmu3 + Cx). The open base keeps the insertion
+alpha = (Cmu3 + CX)/(Cpi3 + Cmu3 + CX). The open base keeps the insertion
 phase nearly independent of Q3's current in spite of the emitter trace
 inductance (Altintas, "Bidirectional transceiver module for 8-28 GHz phased
 array applications and a novel method to reduce amplitude and phase errors
 in variable gain amplifiers", M.Sc. thesis, Sabanci University, 2022,
-section 2.2). Q2's base has the same 1 kOhm and is decoupled behind it.
+section 2.2). Q2's base is fed through 216 Ohm of rppd and decoupled behind
+it by C2. The feed is kept small so that Q2's base current, which avalanche
+reverses in the cold, moves dV by little.
 
 The signal divides between Q2's emitter admittance (about gm2) and Q3's
 (about alpha·gm3), so the gain follows gm2/(gm2 + alpha·gm3) and not the DC
 ratio of the currents. The code-to-dV table is graded from the simulated
-gain against dV of this core.
+gain against dV of this core, moved onto the whole macro's gain at tt
+(Steering DAC and cascode-base bias, section 6).
 
 2. Ports
 ========
@@ -64,10 +67,10 @@ The cell illstep_core has the following ports, in netlist order.
      - collectors of Q3, to the decoupled node from illstep_cbias
    * - VB2
      - vb2
-     - Q2 base feed, before its 1 kOhm resistor
+     - Q2 base feed, before R2 (216 Ohm)
    * - VB3
      - vb3
-     - Q3 base feed, before its 1 kOhm resistor
+     - Q3 base feed, before R3 (1 kOhm)
    * - VCC
      - vcc
      - supply, not used inside the cell
@@ -76,7 +79,7 @@ The cell illstep_core has the following ports, in netlist order.
      - ground, substrate and rppd body
 
 The inner nets B2 and B3 (Q2's and Q3's bases behind the resistors) keep
-their names, because the supply testbench probes them.
+their names, because the supply and steer_law testbenches probe them.
 
 3. Devices
 ==========
@@ -95,56 +98,53 @@ over the array.
    * - Q1[7:0]
      - npn13G2
      - 8 x Nx=1
-     - 0.875 mA each at 7 mA, near peak fT; the bias mirror replicates one instance
+     - 0.875 mA each at 7 mA, near peak fT; the bias mirror replicates one
+       instance
    * - Q2[47:0]
      - npn13G2
      - 48 x Nx=1
-     - 146 uA each in code 0; 48 draws bring the pair's VBE mismatch to about 0.5 mV
-   * - Q3[47:0]
+     - 146 uA each in code 0; with Q3 the pair's VBE mismatch is 0.46 mV
+       at 1 sigma
+   * - Q3[95:0]
      - npn13G2
-     - 48 x Nx=1
-     - matched to Q2 in layout; its Cmu with CX sets alpha
-   * - R2, R3
+     - 96 x Nx=1
+     - twice Q2's count, which halves the emitter resistance where the law is
+       steepest (code 31); its Cmu with CX sets alpha
+   * - R2
      - rppd
-     - w = 1 um, l = 3.6 um (1.00 kOhm)
-     - open-base feed of Q3, matched feed of Q2
+     - w = 2 um, l = 1.4 um (216 Ohm)
+     - Q2's base feed, small so that Q2's base current leaves the law
+   * - R3
+     - rppd
+     - w = 2 um, l = 7.45 um (1.00 kOhm)
+     - open-base feed of Q3; 2 um wide halves its mismatch
    * - C2
      - cap_cmim
      - 36 x 36 um (1.95 pF)
-     - AC ground at Q2's bases, 8 Ohm at 10 GHz; 2 ns with R2
+     - AC ground at Q2's bases, 8 Ohm at 10 GHz; 0.42 ns with R2
    * - CX
      - cap_cmim
-     - 5 x 5 um (38 fF)
-     - raises alpha, see section 5
-   * - CW1, CW2
-     - cap_cmim
-     - 4 x 4 um (25 fF)
-     - wire load of the Q2 and Q3 base rails
-   * - CW3, CW4
-     - cap_cmim
-     - 3 x 3 um (14 fF)
-     - wire load of the Q2 and Q3 emitter rails
-   * - CW5, CW6
-     - cap_cmim
-     - 5 x 5 um (38 fF)
-     - wire load of the Q2 and Q3 collector rails
-   * - CW7
-     - cap_cmim
-     - 3 x 3 um (14 fF)
-     - wire load of the Q1 collector rail
+     - 11 x 11 um (0.18 pF)
+     - raises alpha and sets the phase of the middle codes, see section 5
 
-The wire loads are estimates for the planned array and are replaced by the
-extracted capacitance once the core is drawn.
+The core is drawn (Illstep steering core: drawn layout), and every
+testbench simulates it extracted, with capacitance only. The first core's
+estimated wire loads CW1 to CW7 were removed with the drawing. The
+extraction gives no inductance, so the emitter paths' inductance LE2 and
+LE3 comes from the drawn traces (same document, section 4).
 
 4. Operating point
 ==================
 
-The operating point below is from an op analysis of the whole macro at tt
+The operating point below is that of the first core (48 + 48 pair, both
+feeds 1 kOhm, schematic with estimated wire loads) and has not been rerun
+on the present core. It is from an op analysis of the whole macro at tt
 (2.5 V, 27 C) with the bench references and the DAC, cbias, bias and wake
-cells on transistors. It was run in plain ngspice on the deck that signoff
-wrote for the S-parameter testbench at tt, with the control block cut down
-to an operating point at codes 0 and 31. Currents are taken from the drops
-across the inductors' series resistance and from the emitter traces.
+cells of that time on transistors. It was run in plain ngspice on the deck
+that signoff wrote for the S-parameter testbench at tt, with the control
+block cut down to an operating point at codes 0 and 31. Currents are taken
+from the drops across the inductors' series resistance and from the emitter
+traces.
 
 .. list-table::
    :header-rows: 1
@@ -183,25 +183,29 @@ across the inductors' series resistance and from the emitter traces.
      - 8.91 mA
      - 8.97 mA
 
-The model's BVCEO is about 1.65 V at tt. Q2 runs 0.10 V under it and Q3
+The model's BVCEO is about 1.65 V at tt. Q2 ran 0.10 V under it and Q3
 0.08 V under it in code 0, where Q3 carries almost no current. In the deep
-codes VC3 drops by about 0.4 V and Q3 stays well clear of it.
+codes VC3 drops by about 0.4 V and Q3 stays well clear of it. The present
+grading places code 0 at dV = -138 mV (Steering DAC and cascode-base bias,
+section 6), and the supply testbench prints the highest VCE of every HBT
+group at each corner.
 
-5. Steering: alpha and Cx
+5. Steering: alpha and CX
 =========================
 
-Q3's base must stay open at RF, which asks for omega·(Cmu3 + Cx)·R3 of at
-least 4 at 10 GHz (Cmu3 + Cx of at least 64 fF). The 48 Q3 instances give
-Cmu3 of about 87 fF at 0.3 V of reverse bias (model card), the base rail
-adds 25 fF, and CX adds 38 fF, so the product is about 9.4.
+Q3's base must stay open at RF, which asks for omega·(Cmu3 + CX)·R3 of at
+least 4 at 10 GHz (Cmu3 + CX of at least 64 fF). The 96 Q3 instances give
+Cmu3 of about 174 fF at 0.3 V of reverse bias (model card) and CX adds
+0.18 pF, so the product is about 22 before the extracted base-rail
+capacitance is added.
 
-CX was chosen from an AC sweep of the core at tt with ideal sources
-(VB2 = 1.65 V, VB3 = VB2 + dV, VC3 = 2.0 V, Q1 biased by a replica at
-7 mA), the final matching network, and dV interpolated at 12 GHz for
-0.5 dB per code. The
-table gives the phase of codes 16 and 31 against code 0, the rms phase error
-over the 32 states, and the TAIL swing at code 31 for a -15 dBm input
-(small-signal estimate).
+CX of the first core (48 Q3 instances) was chosen from an AC sweep of the
+core at tt with ideal sources (VB2 = 1.65 V, VB3 = VB2 + dV, VC3 = 2.0 V,
+Q1 biased by a replica at 7 mA), the first matching network, and dV
+interpolated at 12 GHz for 0.5 dB per code. The table gives the phase of
+codes 16 and 31 against code 0, the rms phase error over the 32 states, and
+the TAIL swing at code 31 for a -15 dBm input (small-signal estimate), all
+of the first core.
 
 .. list-table::
    :header-rows: 1
@@ -234,12 +238,42 @@ over the 32 states, and the TAIL swing at code 31 for a -15 dBm input
 
 A larger CX lowers the impedance at TAIL in the deep codes, but the deep
 codes then lead the reference at 15 GHz, as Q3 comes closer to a
-grounded-base device behind the emitter trace inductance. The 25 mV TAIL
-rule of thumb would need more than 12 x 12 um and break the phase row. The
-transient testbench shows that it is not needed: in the deep codes the gain
-expands rather than compresses (Q2's mean current rises with the swing), and
-the first 1 dB departure lies above -15 dBm with 37 mV of small-signal swing.
-CX of 5 x 5 um keeps half the phase budget for the corners and mismatch.
+grounded-base device behind the emitter trace inductance.
+
+Doubling Q3 for the steering correction doubled its Cpi, so the open base
+divides Q3's emitter admittance by a larger factor and the states in which
+Q3 carries part of the current turned to a lag. The steer_law testbench on
+the extracted core at tt (``signoff sim signoff/illstep.toml steer_law
+--corner tt --samples 0``) gave the phase at 12 GHz against the reference
+below (design failure note "Steering: the middle codes lagged with 96 Q3
+instances").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Q3, CX
+     - State 8 dB down
+     - State 15.5 dB down
+   * - 48 instances, 5 x 5 um
+     - -1.0 deg
+     - -1.6 deg
+   * - 96 instances, 5 x 5 um
+     - -4.4 deg
+     - -2.7 deg
+   * - 96 instances, 11 x 11 um
+     - -1.2 deg
+     - +1.1 deg
+
+With CX of 11 x 11 um the deep state leads by 3.5 deg at 15 GHz in the
+same run. CX balances the middle codes against the deep codes in the whole
+macro, whose matching networks take part in the phase. Driven alone from
+50 Ohm into 50 Ohm, the same core lags in its deepest state beyond the core
+row (section 9).
+
+The larger Q3 and CX also lower the impedance at TAIL. Code 31's first
+1 dB departure lies more than 5 dB above the -15 dBm row at the three
+corners (section 8), so the rule of thumb of 25 mV of TAIL swing at
+-15 dBm does not bind this pair.
 
 6. Matching network
 ===================
@@ -277,12 +311,16 @@ resistance).
      - bias choke, BQ1 to B1
    * - XLOUT
      - ind_q10
-     - 0.5 nH (3.77 Ohm at DC)
+     - 0.45 nH (3.39 Ohm at DC)
      - output load, VCC to OUT
    * - XCOUT
      - cap_cmim
      - 12.9 x 12.9 um (0.25 pF)
      - RFOUT DC block, series arm of the output L section
+   * - XRLF
+     - rppd
+     - w = 1 um, l = 7.45 um (2 kOhm)
+     - RFOUT to ground, loss below the band
 
 Q1 at full fT (about 250 GHz) would give a matched transconductance of about
 0.2 S. XCBE trades that excess for linearity: the -15 dBm input must not
@@ -293,135 +331,21 @@ its own, but the collector shot noise referred to the input grows as
 the XLE and XLCH series resistances, so a change of either inductor must be
 passed on to illstep_bias.
 
+Without XRLF the output port is almost lossless below the band, where the
+output L section reflects nearly all the power and mu tends to 1/\|S22\|,
+because S12 is negligible there. XRLF adds loss at those frequencies (the
+figures are in section 9). In the band it costs about 0.1 dB of gain,
+20·log10(1 + 50 Ohm / (2 · 2 kOhm)) by hand.
+
 7. Figures
 ==========
 
-The figures below were printed by
-``signoff sim signoff/illstep.toml BENCH --corner CORNER --samples 0`` on
-the schematic netlists of all five cells. Only tt is judged at this stage,
-and the corners show that every testbench runs and prints its figures there.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow_cold
-     - fast_hot
-     - Limit
-   * - sparam.ref_gain_db
-     - 9.873
-     - 8.923
-     - 10.008
-     - at least 8 dB
-   * - sparam.rms_phase_error_deg
-     - 3.966
-     - 4.108
-     - 3.823
-     - at most 5 deg
-   * - sparam.rms_amplitude_error_db
-     - 0.148
-     - 0.628
-     - 0.908
-     - at most 0.4 dB
-   * - sparam.s11_db
-     - -10.729
-     - -12.252
-     - -9.213
-     - at most -10 dB (stretch)
-   * - sparam.steps_ok
-     - 31
-     - 31
-     - 31
-     - 31
-   * - noise.nf_db
-     - 2.903
-     - 2.996
-     - 2.624
-     - at most 5 dB
-   * - compression.ip1db_dbm
-     - -11.674
-     - -11.234
-     - -11.923
-     - at least -15 dBm
-   * - stability.mu_min
-     - 1.0010
-     - 1.0012
-     - 1.0008
-     - at least 1
-
-The corner runs were made while the DAC, bias and wake cells were still
-being revised, so each column reflects the cells of its own run. A first
-fast_hot stability run, with the wake cell of that time, stopped at code 23,
-where the operating point failed gmin and source stepping and fell back to a
-transient operating point that did not finish. The rerun with the revised
-cells completed all 32 codes and gives the figure above. The tt and
-slow_cold compression runs used the final 25-level sweep (-20 to +4 dBm),
-the fast_hot run the earlier 22-level sweep (-20 to +1 dBm) of the same
-step and grid. The sign-off run of commit 0a79b8d gives every figure of the
-final netlists at the three corners (Illstep README, section 3), where the
-rms amplitude error reads 0.777 dB at slow_cold.
-
-The phase of codes 16 and 31 against code 0, from the S-parameter
-testbench, is given below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - 10 GHz, tt
-     - 15 GHz, tt
-     - 10 GHz, fast_hot
-     - 15 GHz, fast_hot
-   * - 16
-     - -4.80 deg
-     - +0.39 deg
-     - -4.67 deg
-     - +0.82 deg
-   * - 31
-     - -3.05 deg
-     - +1.02 deg
-     - -2.46 deg
-     - +2.00 deg
-
-In the whole macro the middle codes lag the reference at 10 GHz by up to
-4.9 deg, where the core sweep with ideal VB2, VB3 and VC3 sources gave
-2.0 deg for code 16. The rms phase error is therefore highest at 10 GHz
-(3.97 deg at tt) and falls below 0.5 deg above 13.5 GHz. The cause of the
-difference is not yet resolved. The follower outputs VB2 and VB3 and the
-decoupled VC3 node, which the sweep replaced with ideal sources, are the
-first suspects.
-
-The compression testbench steps a 12 GHz tone from -20 to +4 dBm of
-available power. The gain of code 0 falls, while in code 31 it rises with
-the drive, because the rectified swing at TAIL raises Q2's mean current.
-The input power of the first 1 dB departure, either way, is given below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - tt
-     - slow_cold
-     - fast_hot
-   * - 0
-     - -2.57 dBm
-     - -4.51 dBm
-     - -1.30 dBm
-   * - 16
-     - -0.24 dBm
-     - +1.81 dBm
-     - -3.89 dBm
-   * - 31
-     - -11.67 dBm
-     - -11.23 dBm
-     - -11.92 dBm
-
-Code 31 sets the figure at every corner, 3.3 dB or more above the -15 dBm
-row. At tt its TAIL swing is 36 mV at -15 dBm and 52 mV at -12 dBm, so the
-25 mV rule of thumb is conservative for this pair. At slow_cold code 16
-expands by 0.4 dB up to -3 dBm and then compresses, so its first 1 dB
-departure lies above +1 dBm, which is why the sweep runs to +4 dBm.
+The sign-off figures of the core and macro as built, at tt, slow_cold and
+fast_hot, are given in the Illstep README, section 3. The first circuit's
+figures (48 + 48 pair, both feeds 1 kOhm, CX of 5 x 5 um, estimated wire
+loads, schematic) do not stand for the present core and are not repeated
+here. The rms amplitude error of each steering attempt at the three
+corners is given in Steering DAC and cascode-base bias, section 8.
 
 8. Testbench notes
 ==================
@@ -431,73 +355,164 @@ with IREF and IPTAT from the bench references and every digital pin through
 1 kOhm. The code is set by changing the DC level of the code sources, then
 resetting, in a loop in the control block.
 
-* The S-parameter testbench runs an operating point for dV and an AC
-  analysis for each code, and writes ``gain_12ghz.csv`` (code, gain at
-  12 GHz, dV) in the run folder for the DAC grading.
+* The S-parameter testbench runs each code in its own ngspice process,
+  four at a time, on the extracted core. Each code costs one operating
+  point, which the AC analysis keeps (``.options keepopinfo``) and from
+  which dV is read. A code whose run fails is run once more with
+  ``.options noopiter``. The testbench writes ``gain_12ghz.csv`` (code,
+  gain at 12 GHz, dV) in the run folder for the DAC grading.
 * The stability testbench uses the ``sp`` analysis with two 50 Ohm ports,
-  so each code costs one operating point.
+  so each code costs one operating point. Besides the row's figure
+  (``mu_min``, over 1 to 40 GHz), it prints the lowest mu inside 10 to
+  15 GHz (``mu_band_*``) and outside (``mu_outside_*``), each with its
+  frequency, code and S21.
 * The noise testbench gives the port resistors ``noisy=0``, so the output
   noise is the amplifier's own and the noise figure refers to a 290 K
   source at every corner. It uses the default sparse solver, because KLU
   breaks .noise.
-* The compression testbench lists its codes on the line
-  ``set codes = ( 0 16 31 )``, which a long sweep may rewrite.
+* The steer_law testbench runs an operating point at each dV step before
+  its AC analysis and passes ten node voltages to the next step as
+  .nodeset. Without them the steps from +124 mV up found no operating point
+  at ss, wcs, 2.375 V and 85 C.
+
+The compression testbench steps a 12 GHz tone in available power, reads
+the gain of each level from the last 3 periods, and reports the first 1 dB
+departure from the first level's gain, either way. Codes 0, 16 and 31 run
+in one ngspice process, or one code alone where a sweep sets the parameter
+``code``. The schedule is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - levels
+     - -20 to +8 dBm in 1 dB steps
+   * - first level
+     - rises over 6 periods, 48 periods in all
+   * - other levels
+     - ramped in over half a period, 6 periods
+   * - held levels, code 0
+     - -7 to 0 dBm, 24 periods each
+   * - held levels, code 31
+     - -12 to -7 dBm, 24 periods each
+   * - time step
+     - fixed 2 ps, trapezoidal, KLU
+
+The levels are held because the gain near the compression point settles
+about 4 ns after each step (design failure note "Compression testbench:
+gain read before the bias settles"). The post script fails when the point
+of a held code leaves its held levels, and each run's schedule is written
+beside its record (``compression_levels_CODE``).
+
+The held windows were moved with the present core. Its points on
+6-period levels, from ``signoff sim signoff/illstep.toml compression
+--corner CORNER --samples 0 --at code=0,31 --at hold_from=50 --at
+hold_to=50`` (no level held), are given below. Code 31 at tt was not run
+unheld, and its figure is the one read on the previous held window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 0
+     - -3.50 dBm
+     - -5.38 dBm
+     - -1.18 dBm
+   * - 31
+     - -8.98 dBm
+     - -9.68 dBm
+     - -9.44 dBm
+
+``make typical`` checks the held levels at codes 0 and 31 against a run
+with the first level and the levels within 2 dB of the point held for 204
+periods (17 ns). The move must stay under 0.2 dB. The trial of ``make
+typical`` on the first core (schematic, before the wake cell's redesign,
+record of commit 092bee4 with local changes) gave the moves below. It has
+not been repeated on the present core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Testbench
+     - Held 204 periods
+     - Move
+   * - 0
+     - -3.653 dBm
+     - -3.545 dBm
+     - +0.108 dB
+   * - 31
+     - -11.526 dBm
+     - -11.503 dBm
+     - +0.023 dB
+
+In the first core code 16 peaked 0.98 dB above its small-signal gain near
+0 dBm at tt and departed first at +6.1 dBm, so its point moves by more than
+10 dB over the corners, and it is read on 6-period levels.
+
+The long sweeps of the Makefile run their signoff sims side by side and
+write a record in runs/ (command, date, commit and netlists, then all that
+every run printed, failures too). They are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Runs
+     - Record
+   * - ``make typical``
+     - sparam and noise at tt, compression of all 32 codes at tt, one
+       process a code, and the dwell check at codes 0 and 31
+     - runs/typical.txt
+   * - ``make corners``
+     - the same at slow_cold and fast_hot, and sparam with 10 mismatch
+       seeds at tt
+     - runs/corners.txt
+   * - ``make crossed``
+     - sparam, wakeup, supply, bias_loop and steer_law at slow_hot,
+       fast_cold, hbt_wcs and hbt_bcs, from build/crossed.toml
+     - runs/crossed.txt
+   * - ``make wakeup``
+     - wakeup at tt, slow_cold and fast_hot
+     - runs/wakeup.txt
 
 rppd thermal noise was checked with a single rppd of w = 1 um, l = 3.6 um
 fed from a 1 TOhm noiseless resistor at 27 C. Its .noise output at 12 GHz
 was 4.060 nV/sqrt(Hz), against 4.071 nV/sqrt(Hz) for 4kTR with 1 kOhm, so
 the OSDI resistor model does contribute its thermal noise to .noise.
 
-Run times on the shared 8-core machine, one ngspice process for each run,
-are given below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Testbench
-     - tt
-     - slow_cold
-     - fast_hot
-   * - sparam
-     - 12 min 42 s
-     - 14 min 54 s
-     - 10 min 14 s
-   * - noise
-     - 1 min 25 s
-     - 49 s
-     - 35 s
-   * - stability
-     - 9 min 0 s
-     - 5 min 20 s
-     - 9 min 58 s
-   * - compression, 22 levels
-     - 12 min 1 s
-     - 15 min 18 s
-     - 12 min 55 s
-   * - compression, 25 levels
-     - 18 min 34 s
-     - 19 min 33 s
-     - not run
-
-Most of the S-parameter and stability time is the operating point of the
-whole macro, about 6 s for each code on an idle core, which the AC
-analysis repeats. The compression transient takes 40 to 70 time points per
-period on the whole macro.
-
 9. Limitations
 ==============
 
-* mu is lowest at 1 GHz in every state and at every corner (1.0008 to
-  1.0012). There the output L section reflects almost all the power
-  (\|S22\| of 0.999) and mu tends to 1/\|S22\|. The margin is small,
-  but it is set by a passive reflection. Any negative output conductance of Q2 near its BVCEO would show
-  there first.
-* The reference gain is 8.9 dB at slow_cold, 0.9 dB above the row, and a
-  band edge sets it at every corner.
-* S11 is -9.2 dB at fast_hot against the -10 dB stretch row.
-* The amplitude error at slow_cold and fast_hot (0.63 and 0.91 dB) misses
-  the row. It depends on how the steering law and the DAC track over the
-  corners, which is later work.
-* In code 0 Q2 runs at VCE 1.55 V at tt against a BVCEO of about 1.65 V.
-  The model's BVCEO falls to 1.52 V at fast_hot while VCC rises to
-  2.625 V, so Q2's margin there must be read from the supply testbench.
+* mu stood on a passive edge below the band before XRLF was added:
+  \|S22\| of 0.9991 and mu of 1.0009 at 1 GHz in code 1 at tt
+  (``signoff sim signoff/illstep.toml stability --corner tt --samples
+  0``). With XRLF the same command gives mu_min of 1.0428 at 37.5 GHz in
+  code 0, and 1.3548 as the lowest inside the band. The stability
+  testbench was not rerun at slow_cold and fast_hot after the change.
+* The reference gain read 8.785 dB at slow_cold before XRLF was added
+  (``signoff sim signoff/illstep.toml sparam --corner slow_cold --samples
+  0``), 0.785 dB above the row. XRLF takes about 0.1 dB of it, and that
+  run was not repeated after the change.
+* S11 is -9.43 dB at fast_hot (``signoff sim signoff/illstep.toml sparam
+  --corner fast_hot --samples 0``) against the -10 dB stretch row, which
+  is still missed.
+* The rms amplitude error at slow_cold and fast_hot, which the first core
+  missed, is met by the steering correction (Steering DAC and
+  cascode-base bias, sections 7 and 8). The ten mismatch seeds at tt have
+  not been run on the present sizes. On the first circuit the worst seed
+  read 0.418 dB against 0.4 dB (sign-off run of commit cd872b0).
+* The core row deep_state_phase misses its 5 deg: 6.72 deg at tt on the
+  extracted core (``signoff sim signoff/illstep_core.toml core_phase
+  --corner tt --samples 0``). The row drives the core alone from 50 Ohm
+  into 50 Ohm with ideal VB2 and VC3, where the CX that balances the macro
+  lags the deepest state (design failure note "Drawn core: the deepest
+  state's phase into 50 Ohm"). The row stands on the pending list.
+* In code 0 Q2 ran at VCE 1.55 V at tt in the first core (section 4),
+  against a BVCEO of about 1.65 V. The model's BVCEO falls to 1.52 V at
+  fast_hot while VCC rises to 2.625 V, so Q2's margin there must be read
+  from the supply testbench.

@@ -6,8 +6,8 @@
 Illstep design review
 =========================
 
-1. Findings
-===========
+1. Review of the plan
+=====================
 
 The plan was broken by hand calculation with the kit's model cards before any
 circuit was drawn, and again by a second reading of the benches. Every finding
@@ -135,3 +135,255 @@ decoupling of Q2's base behind 1 kOhm, the noise-figure margin and the
 cancellation of the rppd sheet corner between IPTAT and the string were
 checked in the same reading and found sound. No block is self-biased, so no
 start-up state exists to be shown.
+
+2. Review of the first circuit
+==============================
+
+The first circuit was reviewed from its netlists, its sign-off run and the
+steering-law testbench rerun at single and crossed corners. The table gives
+each finding, the fix that the design carries and the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The steering law departs from VT scaling with the HBT process corner,
+       not with temperature: with the hbt wcs card at 27 C code 31 needs
+       8.2 mV more dV and code 1 5.4 mV less. A fix that depends on
+       temperature alone moves the crossed corners the wrong way.
+     - serious
+     - Cause measured per card parameter (section 3). A beta replica
+       reproduces Q3's base-current drop, Q2's feed is cut to 216 Ohm, and
+       Q3 has 96 instances to halve its emitter resistance. Reviewed as in
+       section 3.
+     - rms_amplitude_error at tt, slow_cold and fast_hot; make crossed
+   * - C2
+     - The fast charge lifted VB3 only to 0.15 to 0.3 V, and TAP recharged
+       through the string, so code 31 settled in 80.7 ns at tt.
+     - serious
+     - TAP is charged to the selected code's level within the fast charge
+       (Illstep bias and wake-up cells, section 4).
+     - wakeup_time at every corner
+   * - C3
+     - The dV spread at code 31 was 0.73 mV at 1 sigma against 0.5 mV, and
+       the sizes, the density ratio and the wake-up were not settled in one
+       budget.
+     - serious
+     - One budget table (Steering DAC and cascode-base bias, section 3). The string's groups
+       with m units already average as separate units do, because the
+       kit's r3_cmc model scales an instance's mismatch by 1/sqrt(m).
+     - rms_amplitude_error_mismatch, ten seeds at tt
+   * - C4
+     - Each compression level lasted 0.5 ns while Q2's base node and the
+       self-heating lag by 1.9 and 5.5 ns.
+     - moderate
+     - Checked with long dwells at codes 0 and 31 (Illstep RF core and matching network, section 8).
+     - make typical, runs/typical.txt
+   * - C5
+     - mu_min was 1.0010 at 1 GHz, on the passive edge.
+     - moderate
+     - In-band and out-of-band minima printed apart, and low-frequency loss
+       added at the output (Illstep RF core and matching network, section 6).
+     - stability at every corner
+   * - C6
+     - The steering-law testbench found no operating point at slow_hot.
+     - serious
+     - The testbench approaches each dV from a converged neighbour
+       (design failure note "Steer_law operating point at slow_hot").
+     - make crossed, runs/crossed.txt
+   * - C7
+     - The check took 25 minutes on 8 cores before the layout, the sparam
+       testbench up to 13 minutes a run, and a drawn core adds extraction
+       and reruns.
+     - moderate
+     - Each sparam code runs in its own process, four at a time, with one
+       operating point a code; the compression sweep was cut
+       (design failure note "S-parameter testbench: 27 minutes a run").
+     - CI time in the README
+   * - C8
+     - A swapped Q2 and Q3 instance is invisible to LVS, so a layout fault
+       of that kind fails nothing.
+     - moderate
+     - The planted fault opens every Q3 emitter strap, which LVS catches.
+     - the layout fault of signoff/illstep_core.toml
+
+3. Review of the steering correction
+====================================
+
+The correction's first plan (a beta hinge with R2 at 100 Ohm, a 64 + 64
+pair, half the string current and a temperature-independent share as a
+fallback) was given with the requirements to a reviewer who had no part in
+it, who worked the cases below from the steering-law data and replica runs
+at nine corners. The plan was then changed as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The hinge does not carry the slow_cold shift: with a 64 + 64 pair
+       slow_cold stays at 0.416 dB at 12 GHz, because RE (1.41 times) and
+       the RF terms move the law there while beta does not.
+     - serious
+     - Q3 has 96 instances, which halves RE·I3 where the law is steepest.
+       A replica that follows RE would need tens of instances at the pair's
+       density and was not built.
+     - rms_amplitude_error at slow_cold
+   * - H2
+     - The temperature-independent fallback fixes slow_cold only by
+       breaking fast_cold (0.39 to 0.82 dB) and shifting both 85 C corners.
+     - serious
+     - Dropped.
+     - make crossed
+   * - H3
+     - slow_hot cannot be judged, and there the beta terms are 2.5 times
+       tt's, so a 4 % tracking error is about 1 mV.
+     - serious
+     - The steering-law testbench converges there now; the crossing is
+       recorded.
+     - make crossed, runs/crossed.txt
+   * - H4
+     - With hbt wcs alone at 27 C a near-uniform error of -1.5 to -2.9 mV
+       remains (RE, RF, the VB3 follower's base current).
+     - moderate
+     - Reduced with H1's fix and recorded; no temperature term can reach it.
+     - make crossed
+   * - H5
+     - With half the string current the VB3 follower's base current drops
+       across a string resistance 2 to 6 times higher.
+     - moderate
+     - Kept and included in the measured law; the grading absorbs it at tt.
+     - rms_amplitude_error at every corner
+   * - H6
+     - QB sits at a VCE of about 1.05 V, Q3 at 1.43 to 1.59 V in the middle
+       codes, where Q3's avalanche cancels part of its base current in the
+       cold.
+     - moderate
+     - Budgeted; no single replica follows every code.
+     - rms_amplitude_error at slow_cold
+   * - H7
+     - The dV spread at code 31 is about 0.67 mV at 1 sigma, with RO as one
+       rppd element adding 0.17 to 0.20 mV.
+     - moderate
+     - RO is 88 string units in series; followers of 96 and 96 instances.
+     - rms_amplitude_error_mismatch
+   * - H8
+     - The hinge's misfit to Q3's drop (up to 0.8 mV at code 4) returns at
+       the corners multiplied by the replica's beta ratio less the string's
+       scale.
+     - minor
+     - Accepted.
+     - rms_amplitude_error at every corner
+   * - H9
+     - TAP's resistance to VREF rises 2 to 6 times with the half string
+       current, so its time constant in codes 4 to 8 reaches 11 to 13 ns.
+     - minor
+     - Left to the wake path, whose fast charge brings TAP to its level.
+     - wakeup_time
+   * - H10
+     - The law testbench holds Q1 at exactly 7 mA, which overstates the RE
+       drop by 10 % at the res-wcs corners.
+     - minor
+     - Accepted; the sparam testbench feeds Q1 from IREF.
+     - sparam at every corner
+
+4. Review of the wake path
+==========================
+
+The wake path as built (the hold buffer that copies the sense tree's tap
+onto TAP, section 4 of "Illstep bias and wake-up cells") was given with the
+requirements to a reviewer who had no part in it, after the steering
+correction had doubled the string's resistance and added RO. The reviewer
+worked the cases below from the netlists, the wakeup testbench's runs at
+tt, slow_cold and fast_hot, and scratch decks of the testbench. The wake
+path was built before this review, so its findings are open items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The hold buffer's offset (about 2.6 mV at 1 sigma from four
+       instances a side, hand estimate) reaches dV at code 31 1.3 times
+       larger and is held until the switch opens, 30 ns after FC. In a
+       tt transient, offsets beyond about 1.3 mV take code 31 past 50 ns,
+       roughly half of all parts.
+     - serious
+     - Open. Auto-zero the buffer while FC is high, or end the hold early
+       with a defined edge on a faster DAC path.
+     - wakeup with mismatch samples
+   * - W2
+     - Middle codes settle slower than codes 0 and 31, which the row
+       names. At tt code 8 is 5.0 mV (about 0.55 dB) and code 16 2.9 mV
+       off 50 ns after release, with 25 to 27 ns tails, because TAP then
+       hangs on about 4.5 kOhm of tree and string.
+     - serious
+     - Open. A lower impedance from the string to TAP, or a hold that
+       lasts until the DAC path alone holds TAP.
+     - wakeup over more codes
+   * - W3
+     - The testbench releases PD 40 ns after asserting it, when VREF is
+       still at 0.42 V. After 200 ns of power-down code 31 settles at
+       38.2 ns at tt instead of 29.8 ns (reviewer's deck, dV within
+       0.8 mV), and slow_cold is estimated at about 52 ns.
+     - serious
+     - The testbench starts its wake runs from a fully discharged macro
+       (section 5 of "Illstep bias and wake-up cells").
+     - wakeup_time at every corner
+   * - W4
+     - VB2's tail (RO with the follower's collector-base capacitance) and
+       the string's tail do not track over the corners. dV at code 31 30 ns
+       after release is +0.7 mV at tt, +7.9 mV at slow_cold, -2.5 mV at
+       fast_hot and +8.6 mV at slow_hot.
+     - moderate
+     - Open, with W3. Charge VB2B and the string quickly together rather
+       than rely on two slow tails.
+     - make crossed, runs/crossed.txt
+   * - W5
+     - A PD pulse shorter than about 6 ns gives no fast charge, because
+       MPDL resets the one-shot's delay node with a 6 ns time constant.
+     - moderate
+     - Open. A wider MPDL or a latched one-shot; until then the datasheet
+       must give a minimum PD width.
+     - wakeup with short PD pulses
+   * - W6
+     - With PD held low through the supply ramp, FC never fires and TAP
+       charges through the tree alone.
+     - minor
+     - Open. PD must be high during the supply ramp.
+     - supply ramp testbench, not built
+   * - W7
+     - The charge that MSW releases is cancelled by MND's overlap only
+       while it depletes, which depends on the code and corner. dV dips by
+       0.3 to 0.5 mV 10 to 20 ns after FC.
+     - minor
+     - Accepted.
+     - dv_after_fc of the wakeup testbench
+   * - W8
+     - At slow_hot the floor follower's margin under code 0's TAP shrinks to
+       about 0.09 V, so QLF carries about 1 % and TAP moves about 1 mV at
+       code 0 (hand estimate).
+     - minor
+     - Accepted; code 0's gain barely moves with dV.
+     - make crossed
+   * - W9
+     - Figures of the wake document predated the new string.
+     - minor
+     - Brought up to date.
+     - none

@@ -31,13 +31,18 @@ Xlch    bq1   b1    ind_q10   l=4n
 * ----------------------------------------------------------------------------
 
 * shunt load and series DC block form a high-pass L section up from 50 Ohm
-Xlout   vcc   out   ind_q10   l=0.5n
+Xlout   vcc   out   ind_q10   l=0.45n
 Xcout   out   rfout cap_cmim  w=12.86e-6  l=12.86e-6  m=1
 
+* Below the band the output port is otherwise almost lossless (|S22| 0.9991
+* and mu 1.0009 at 1 GHz, tt). 2 kOhm at the pin lifts mu there to 1.052,
+* and it costs an estimated 0.1 dB of gain in the band.
+Xrlf    rfout gnd   gnd       rppd      w=1e-6      l=7.45e-6   m=1  b=0
+
 * bias and steering
-Xbias   iref bq1 vb2 vb3 pdi pdb vcc gnd              illstep_bias
-Xdac    g4 g3 g2 g1 g0 iptat vref vb3 pdi pdb vcc gnd  illstep_dac
-Xcbias  vref vb2 vb3 vc3 pdi pdb vcc gnd              illstep_cbias
-Xwake   pd pdi pdb bq1 vref vb2 vb3 vc3 vcc gnd       illstep_wake
+Xbias   iref bq1 vb2 vb3 qbe pdi pdb vcc gnd          illstep_bias
+Xdac    g4 g3 g2 g1 g0 iptat vref vb3 tap sense vb2b qbe pdi pdb vcc gnd  illstep_dac
+Xcbias  vref vb2b vb2 vb3 vc3 pdi pdb vcc gnd         illstep_cbias
+Xwake   pd pdi pdb bq1 vb3 tap sense vcc gnd          illstep_wake
 
 .ends illstep

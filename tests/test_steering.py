@@ -64,13 +64,27 @@ def test_code0_outside_law_fails():
 # ----------------------------------------------------------------------------
 
 def test_positions_known_line():
-    depth = steering.positions([100.0, 50.0, -20.0], offset_mv=120.0, slope_mv=20.0)
+    line = steering.Line(120.0, 20.0, 20.0)
+    depth = steering.positions([100.0, 50.0, -20.0], line, hinge_code=2)
     assert depth == pytest.approx([1.0, 3.5, 7.0])
+
+
+def test_positions_above_hinge_use_steep_line():
+    # hinge tap at code 0, 7 units down; above it 25 mV a unit, pivoting there
+    line = steering.Line(120.0, 20.0, 25.0)
+    depth = steering.positions([-20.0, 5.0, 80.0], line, hinge_code=0)
+    assert depth == pytest.approx([7.0, 6.0, 3.0])
+    assert line.dv(depth, 7.0) == pytest.approx([-20.0, 5.0, 80.0])
 
 
 def test_position_above_string_top_fails():
     with pytest.raises(ValueError, match="above the top"):
-        steering.positions([130.0], offset_mv=120.0, slope_mv=20.0)
+        steering.positions([130.0, 50.0, -20.0], steering.Line(120.0, 20.0, 20.0), hinge_code=2)
+
+
+def test_line_rejects_falling_slopes():
+    with pytest.raises(ValueError, match="rising pair"):
+        steering.Line(120.0, 20.0, 19.0)
 
 
 @pytest.mark.parametrize("target, elements", [(0.25, (4,)), (2.5, (1, 1, 2)), (1.0, (1,))])
@@ -95,11 +109,12 @@ def test_string_rejects_wrong_order():
         steering.string(np.linspace(0.3, 9.0, 32))
 
 
-def test_fit_line_recovers_offset_and_slope():
+def test_fit_line_recovers_offset_and_slopes():
     depth = np.linspace(12.0, 1.0, 32)
-    dv = 95.0 - 17.5 * depth
-    offset, slope = steering.fit_line(depth, dv)
-    assert (offset, slope) == pytest.approx((95.0, 17.5), abs=1e-9)
+    truth = steering.Line(95.0, 17.5, 18.7)
+    dv = truth.dv(depth, depth[2])
+    line = steering.fit_line(depth, dv, hinge_code=2)
+    assert (line.offset, line.low, line.high) == pytest.approx((95.0, 17.5, 18.7), abs=1e-9)
 
 
 def test_fit_line_needs_distinct_depths():
@@ -124,9 +139,10 @@ def test_read_measured_missing_code_fails(tmp_path):
 
 
 def test_nominal_line():
-    offset, slope = steering.nominal_line(27.0)
-    assert offset == pytest.approx(VT * math.log(steering.density_ratio()))
-    assert slope == pytest.approx(steering.MIRROR_RATIO * math.log(8) / 3 * VT)
+    line = steering.nominal_line(27.0, hinge_ratio=0.1)
+    slope = steering.MIRROR_RATIO * math.log(8) / 3 * VT
+    assert line.offset == pytest.approx(VT * math.log(steering.density_ratio()))
+    assert (line.low, line.high) == pytest.approx((slope, 1.1 * slope))
     assert VT == pytest.approx(25.865, abs=0.01)
 
 
@@ -239,6 +255,12 @@ def test_schematic_holds_graded_string():
     assert schematic_string() == dict(segments)
 
 
+def test_schematic_holds_ro_chain():
+    text = (ROOT / "xschem" / "illstep_dac.sch").read_text()
+    units = re.findall(r"name=RO_(\d+) w=1e-6 l=1e-6 model=rppd \S+ \S+ b=0 m=1\}", text)
+    assert sorted(int(k) for k in units) == list(range(steering.RO_UNITS))
+
+
 def test_schematic_followers_match_density_ratio():
     dac = (ROOT / "xschem" / "illstep_dac.sch").read_text()
     cbias = (ROOT / "xschem" / "illstep_cbias.sch").read_text()
@@ -246,3 +268,23 @@ def test_schematic_followers_match_density_ratio():
     b2 = steering.FOLLOWER_B2
     assert f"name=Q3F[{b3['instances'] - 1}:0] model=npn13G2 spiceprefix=X Nx={b3['nx']}" in dac
     assert f"name=Q2F[{b2['instances'] - 1}:0] model=npn13G2 spiceprefix=X Nx={b2['nx']}" in cbias
+
+
+def test_write_string_round_trip(tmp_path):
+    segments = [(2, (1, 4)), (1, (3,)), (0, (1, 1, 7))]
+    path = tmp_path / "dac.sch"
+    path.write_text("v {xschem}\nC {other} 0 0 0 0 {name=MX}\n"
+                    "C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RS9_0 w=1e-6 l=1e-6 model=rppd body=GND spiceprefix=X b=0 m=2}\n"
+                    "T {code 0: dV 1.00 mV} 0 0 0 0 0.2 0.2 {}\nC {tail} 0 0 0 0 {name=MY}\n")
+    steering.write_string(path, segments, np.array([-30.0, -10.0, 20.0]))
+    text = path.read_text()
+    assert "name=RS9_0" not in text and "name=MX" in text and "name=MY" in text
+    assert re.findall(r"name=RS2_1 \S+ \S+ \S+ \S+ \S+ b=0 m=(\d+)", text) == ["4"]
+    assert "lab=VREF" in text and "lab=T0" in text
+
+
+def test_write_string_without_block_fails(tmp_path):
+    path = tmp_path / "dac.sch"
+    path.write_text("v {xschem}\n")
+    with pytest.raises(ValueError, match="no string block"):
+        steering.write_string(path, [(0, (1,))], np.array([0.0]))

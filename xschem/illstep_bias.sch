@@ -8,10 +8,11 @@ C {iopin.sym} -600 0 0 0 {name=p1 lab=IREF}
 C {iopin.sym} -600 20 0 0 {name=p2 lab=BQ1}
 C {iopin.sym} -600 40 0 0 {name=p3 lab=VB2}
 C {iopin.sym} -600 60 0 0 {name=p4 lab=VB3}
-C {iopin.sym} -600 80 0 0 {name=p5 lab=PD}
-C {iopin.sym} -600 100 0 0 {name=p6 lab=PDB}
-C {iopin.sym} -600 120 0 0 {name=p7 lab=VCC}
-C {iopin.sym} -600 140 0 0 {name=p8 lab=GND}
+C {iopin.sym} -600 80 0 0 {name=p5 lab=QBE}
+C {iopin.sym} -600 100 0 0 {name=p6 lab=PD}
+C {iopin.sym} -600 120 0 0 {name=p7 lab=PDB}
+C {iopin.sym} -600 140 0 0 {name=p8 lab=VCC}
+C {iopin.sym} -600 160 0 0 {name=p9 lab=GND}
 T {Illstep bias: beta-helper replica mirror for Q1, follower sinks, power-down} -600 -120 0 0 0.4 0.4 {}
 T {MOS junction areas are left at 0, so the kit subcircuit computes them.} -600 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNR[3:0] model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=2e-6 l=1e-6}
@@ -32,6 +33,12 @@ C {lab_pin.sym} -20 320 0 0 {name=l10 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 350 0 1 {name=l11 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 320 0 1 {name=l12 sig_type=std_logic lab=GND}
 T {VB3 follower sink, 8 units = 200 uA, exactly half of MN2 by unit count} 80 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 320 0 0 {name=MNQB model=sg13_hv_nmos spiceprefix=X ng=58 m=1 w=116e-6 l=1e-6}
+C {lab_pin.sym} 2820 290 0 1 {name=lq1 sig_type=std_logic lab=QBE}
+C {lab_pin.sym} 2780 320 0 0 {name=lq2 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 2820 350 0 1 {name=lq3 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2820 320 0 1 {name=lq4 sig_type=std_logic lab=GND}
+T {beta replica sink, 58 fingers of the 25 uA unit = 1.45 mA, so the DAC's QB runs at Q3's\ncurrent per instance in code 31 and follows I_tail over the resistor corner} 2880 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=MNP[3:0] model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=2e-6 l=1e-6}
 C {lab_pin.sym} 20 450 0 1 {name=l13 sig_type=std_logic lab=PG}
 C {lab_pin.sym} -20 480 0 0 {name=l14 sig_type=std_logic lab=IREF}

@@ -5,13 +5,14 @@ V {}
 S {}
 E {}
 C {iopin.sym} -600 0 0 0 {name=p1 lab=VREF}
-C {iopin.sym} -600 20 0 0 {name=p2 lab=VB2}
-C {iopin.sym} -600 40 0 0 {name=p3 lab=VB3}
-C {iopin.sym} -600 60 0 0 {name=p4 lab=VC3}
-C {iopin.sym} -600 80 0 0 {name=p5 lab=PD}
-C {iopin.sym} -600 100 0 0 {name=p6 lab=PDB}
-C {iopin.sym} -600 120 0 0 {name=p7 lab=VCC}
-C {iopin.sym} -600 140 0 0 {name=p8 lab=GND}
+C {iopin.sym} -600 20 0 0 {name=p2 lab=VB2B}
+C {iopin.sym} -600 40 0 0 {name=p3 lab=VB2}
+C {iopin.sym} -600 60 0 0 {name=p4 lab=VB3}
+C {iopin.sym} -600 80 0 0 {name=p5 lab=VC3}
+C {iopin.sym} -600 100 0 0 {name=p6 lab=PD}
+C {iopin.sym} -600 120 0 0 {name=p7 lab=PDB}
+C {iopin.sym} -600 140 0 0 {name=p8 lab=VCC}
+C {iopin.sym} -600 160 0 0 {name=p9 lab=GND}
 T {illstep_cbias: cascode-base reference, VB2 follower, Q3 collector node} -600 -120 0 0 0.4 0.4 {}
 T {MOS junction areas are left to the kit subcircuit (as=ad=0).} -600 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPT w=200u l=0.45u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -32,12 +33,12 @@ C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=CREF model=cap_cmim w=20e-6 l=20e-6
 C {lab_pin.sym} 300 270 0 1 {name=l9 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 300 330 0 1 {name=l10 sig_type=std_logic lab=GND}
 T {VREF decoupling and wire load to the DAC, 0.6 pF} 360 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 500 0 0 {name=Q2F[47:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 500 0 0 {name=Q2F[95:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 470 0 1 {name=l11 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} -20 500 0 0 {name=l12 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} -20 500 0 0 {name=l12 sig_type=std_logic lab=VB2B}
 C {lab_pin.sym} 20 530 0 1 {name=l13 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 20 500 0 1 {name=l14 sig_type=std_logic lab=GND}
-T {VB2 follower: 48 x Nx=1 at 400 uA (8.3 uA each), separate instances\nso the per-instance area draw averages; density N times the VB3 follower's} 60 480 0 0 0.2 0.2 {}
+T {VB2 follower: 96 x Nx=1 at 400 uA (4.2 uA each), separate instances so the\nper-instance area draw averages; density N = 20 times the VB3 follower's; its base\ncurrent through the DAC's RO lowers VB2 as the beta replica's lowers the upper taps} 60 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=CVB2 model=cap_cmim w=40e-6 l=40e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 300 470 0 1 {name=l15 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 300 530 0 1 {name=l16 sig_type=std_logic lab=GND}

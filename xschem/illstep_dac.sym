@@ -7,9 +7,9 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 -60 250 60 250 {}
-L 4 -60 -10 -60 250 {}
-L 4 60 -10 60 250 {}
+L 4 -60 330 60 330 {}
+L 4 -60 -10 -60 330 {}
+L 4 60 -10 60 330 {}
 T {@symname} -50 -30 0 0 0.25 0.25 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=G4 dir=inout}
 L 7 -80 10 -60 10 {}
@@ -35,15 +35,27 @@ T {VREF} -55 124 0 0 0.15 0.15 {}
 B 5 -82.5 147.5 -77.5 152.5 {name=VB3 dir=inout}
 L 7 -80 150 -60 150 {}
 T {VB3} -55 144 0 0 0.15 0.15 {}
-B 5 -82.5 167.5 -77.5 172.5 {name=PD dir=inout}
+B 5 -82.5 167.5 -77.5 172.5 {name=TAP dir=inout}
 L 7 -80 170 -60 170 {}
-T {PD} -55 164 0 0 0.15 0.15 {}
-B 5 -82.5 187.5 -77.5 192.5 {name=PDB dir=inout}
+T {TAP} -55 164 0 0 0.15 0.15 {}
+B 5 -82.5 187.5 -77.5 192.5 {name=SENSE dir=inout}
 L 7 -80 190 -60 190 {}
-T {PDB} -55 184 0 0 0.15 0.15 {}
-B 5 -82.5 207.5 -77.5 212.5 {name=VCC dir=inout}
+T {SENSE} -55 184 0 0 0.15 0.15 {}
+B 5 -82.5 207.5 -77.5 212.5 {name=VB2B dir=inout}
 L 7 -80 210 -60 210 {}
-T {VCC} -55 204 0 0 0.15 0.15 {}
-B 5 -82.5 227.5 -77.5 232.5 {name=GND dir=inout}
+T {VB2B} -55 204 0 0 0.15 0.15 {}
+B 5 -82.5 227.5 -77.5 232.5 {name=QBE dir=inout}
 L 7 -80 230 -60 230 {}
-T {GND} -55 224 0 0 0.15 0.15 {}
+T {QBE} -55 224 0 0 0.15 0.15 {}
+B 5 -82.5 247.5 -77.5 252.5 {name=PD dir=inout}
+L 7 -80 250 -60 250 {}
+T {PD} -55 244 0 0 0.15 0.15 {}
+B 5 -82.5 267.5 -77.5 272.5 {name=PDB dir=inout}
+L 7 -80 270 -60 270 {}
+T {PDB} -55 264 0 0 0.15 0.15 {}
+B 5 -82.5 287.5 -77.5 292.5 {name=VCC dir=inout}
+L 7 -80 290 -60 290 {}
+T {VCC} -55 284 0 0 0.15 0.15 {}
+B 5 -82.5 307.5 -77.5 312.5 {name=GND dir=inout}
+L 7 -80 310 -60 310 {}
+T {GND} -55 304 0 0 0.15 0.15 {}
