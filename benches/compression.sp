@@ -22,8 +22,9 @@ Illstep compression bench
 
 * Fixed trapezoidal steps of 2 ps (about 42 a period). Near the compression
 * point they give the same gain departure as gear under its own error
-* control to 0.01 dB, in well under half the time.
-.option method=trap trtol=50 klu
+* control to 0.01 dB, in well under half the time. The default sparse
+* solver stays, because KLU found no operating point for code 31 at tt.
+.option method=trap trtol=50
 
 * supply and references
 Vcc     vcc   0     {vdd}

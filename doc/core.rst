@@ -397,7 +397,7 @@ in one ngspice process, or one code alone where a sweep sets the parameter
    * - held levels, code 31
      - -12 to -7 dBm, 24 periods each
    * - time step
-     - fixed 2 ps, trapezoidal, KLU
+     - fixed 2 ps, trapezoidal, default sparse solver
 
 The levels are held because the gain near the compression point settles
 about 4 ns after each step (design failure note "Compression testbench:

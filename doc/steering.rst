@@ -102,6 +102,9 @@ IPTAT mirror, 16:8                  0.20 mV
 total (rms)                         0.70 mV
 ==================================  ==========
 
+The ten mismatch seeds show about twice this spread (section 8), so the
+budget misses a term.
+
 The string's parallel groups are single rppd instances with m units. The
 kit's r3_cmc model scales an instance's mismatch by 1/sqrt(m), so such a
 group has the spread of m separate units: 200 draws of a w=1u l=1u unit gave
@@ -233,6 +236,14 @@ the selected tap, which lowers every tap by that current times the string
 above it (0.66 mV at code 0). With the sense tree added, the third attempt
 read 0.220 dB at tt, and the string was graded once more against the line
 that this run measured (section 6). The graded netlist then read 0.313 dB
-at slow_cold and 0.300 dB at fast_hot (same command). The sign-off figures
-of the netlist as built are given in the Illstep README, section 3, and
-the crossed corners in runs/crossed.txt.
+at slow_cold and 0.300 dB at fast_hot (same command). With the 2 kOhm
+shunt at RFOUT added, the sign-off run of commit 445a495 gives 0.188 dB at
+tt, 0.308 dB at slow_cold and 0.297 dB at fast_hot.
+
+The ten mismatch seeds of that run give 0.225 to 0.634 dB at tt, and four
+miss the row. Each seed's dV error over the codes is an offset (-2.19 to
++3.09 mV at dV = 0) plus a slope (-3.07 to +0.73 %), so the spread is
+about twice the budget of section 3 and a term is missing from it
+(design failure note "Steering: amplitude error across mismatch seeds,
+corrected law"). The crossed corners have not been recorded for this
+netlist.

@@ -6,9 +6,9 @@ Symptom
 
 With the attempt-3 sizes (Q3 96 instances, R2 216 Ohm, CX 0.18 pF) the
 core row deep_state_phase of the core's own configuration missed its 5 deg
-at every corner: 6.72 deg at tt on the extracted core (``signoff sim
-signoff/illstep_core.toml core_phase --corner tt --samples 0``, reference
-at code 0's dV of -138 mV). The whole macro's deepest state lies within
+at every corner: 6.72 deg at tt and 7.91 deg at slow_cold on the extracted
+core in the sign-off run of commit 445a495, with the reference at code 0's
+dV of -138 mV. The whole macro's deepest state lies within
 -1.9 to +3.6 deg of code 0 at tt over 10 to 15 GHz, and its rms phase
 error is 3.66 deg (``signoff sim signoff/illstep.toml sparam --corner tt
 --samples 0``).
@@ -21,8 +21,9 @@ lag turned the middle codes' phase (design failure note "Steering: the middle co
 instances"). The core row
 drives the core from 50 Ohm into 50 Ohm with ideal VB2 and VC3, without the
 macro's input and output networks, so the same CX that balances the macro
-lags the deepest state there by 1.7 to 3 deg more than the limit. The
-extraction adds 1.2 to 1.8 deg over the schematic.
+lags the deepest state there beyond the limit. With the former reference
+of -120.1 mV, ``signoff sim signoff/illstep_core.toml core_phase
+--schematic`` gave 1.2 to 1.8 deg less than the extracted core.
 
 Fix
 ---

@@ -40,7 +40,51 @@ The macro's pins are listed in the following table.
 
 ## 3. Results
 
-The figures of this netlist come from its whole sign-off run, `signoff run signoff/illstep.toml` and `signoff run signoff/illstep_core.toml`, and are entered here from that run. The per-attempt figures of the steering correction are given in "Steering DAC and cascode-base bias", section 8.
+Every figure below comes from `make check` in `.ci/run` on a clean clone of commit 445a495 with an empty HOME (run "sign-off 445a495", 2026-12-20). The core (illstep_core) is drawn and extracted with capacitance only, and every whole-macro S-parameter row ("configured" below) simulates it extracted; the other rows use the schematic netlists of all five cells. The model is not built. The first table gives each row at the typical corner (for the mismatch rows, the worst of the ten seeds at tt), written by `python -m illstep.results` from that run's spec/values.csv.
+
+| Row | Limit | Figure | Unit | Source | Run |
+|---|---|---|---|---|---|
+| ref_gain | at least 8 | 9.469 | dB | configured | sign-off 445a495 |
+| rms_phase_error | at most 5 | 3.656 | deg | configured | sign-off 445a495 |
+| rms_amplitude_error | at most 0.4 | 0.188 | dB | configured | sign-off 445a495 |
+| noise_figure | at most 5 | 3.15 | dB | schematic | sign-off 445a495 |
+| input_p1db | at least -15 | not measured | dBm |  | sign-off 445a495 |
+| wakeup_time | at most 50 | 35.86 | ns | schematic | sign-off 445a495 |
+| active_power | at most 30 | 27.59 | mW | schematic | sign-off 445a495 |
+| input_return_loss (stretch) | at most -10 | -10.92 | dB | configured | sign-off 445a495 |
+| pd_current (stretch) | at most 5 | 0.03513 | uA | schematic | sign-off 445a495 |
+| function_typical | at least 31 | 31 | steps | configured | sign-off 445a495 |
+| function | at least 31 | 31 | steps | configured | sign-off 445a495 |
+| stability | at least 1 | 1.043 |  | schematic | sign-off 445a495 |
+| bias_loop | at most 20 | 0.04998 | % | schematic | sign-off 445a495 |
+| model_agreement | at most 1.5 | not measured | deg |  | sign-off 445a495 |
+| rms_phase_error_mismatch | at most 5 | 4.045 | deg | configured | sign-off 445a495 |
+| rms_amplitude_error_mismatch | at most 0.4 | 0.634 | dB | configured | sign-off 445a495 |
+
+The second table is the run's own table (spec/table.md), with the worst figure over tt, slow_cold and fast_hot and signoff's status for each row.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| reference-state S21, lowest over 10 to 15 GHz | at least 8 | 8.617 | dB | slow_cold | 8.617 | 9.469 | met |
+| rms over the 32 states of each state's phase less the reference state's, highest over 10 to 15 GHz | at most 5 | 3.717 | deg | fast_hot | 3.564 | 3.717 | met |
+| rms over the 32 states of each state's gain less the reference gain less 0.5 dB per code, highest over 10 to 15 GHz | at most 0.4 | 0.308 | dB | slow_cold | 0.188 | 0.308 | met |
+| reference-state noise figure at 12 GHz, from .noise | at most 5 | 3.318 | dB | slow_cold | 2.91 | 3.318 | met on the schematic |
+| input power at 12 GHz where the gain first departs 1 dB from its small-signal value either way, by swept-amplitude transient, lowest of the states swept | at least -15 |  | dBm |  |  |  | not measured |
+| PD release to gain within 0.2 dB and phase within 2 deg of final under a 12 GHz tone, worst of codes 0 and 31 | at most 50 | 50.365 | ns | slow_cold | 35.862 | 50.365 | missed on the schematic |
+| supply power while active, from a transient | at most 30 | 27.588 | mW | tt | 27.588 | 27.588 | met on the schematic |
+| S11, highest over 10 to 15 GHz and all 32 states | at most -10 | -9.432 | dB | fast_hot | -12.369 | -9.432 | missed (stretch) |
+| supply current with PD asserted, at 85 C | at most 5 | 0.037807 | uA | fast_hot temp=85 | 0.035129 | 0.037807 | met on the schematic (stretch) |
+| whole circuit on transistors: code steps at 12 GHz whose gain falls by 0.25 to 0.75 dB | at least 31 | 31 | steps | tt | 31 | 31 | met |
+| whole circuit on transistors: code steps at 12 GHz whose gain falls by 0.25 to 0.75 dB | at least 31 | 31 | steps | tt | 31 | 31 | met |
+| Edwards-Sinsky mu, lowest over 1 to 40 GHz and all 32 states | at least 1 | 1.0413 |  | fast_hot | 1.0413 | 1.0452 | met on the schematic |
+| overshoot of the input transistor's collector current after a 10% step of the reference current | at most 20 | 0.10337 | % | fast_hot | 0.017602 | 0.10337 | met on the schematic |
+| largest difference over 10 to 15 GHz between the model's and the transistors' rms phase error | at most 1.5 |  | deg |  |  |  | not measured |
+| rms_phase_error_mismatch | at most 5 | 4.045 | deg | tt sample 5 | 3.486 | 4.045 | met |
+| rms_amplitude_error_mismatch | at most 0.4 | 0.634 | dB | tt sample 3 | 0.225 | 0.634 | missed |
+
+The rows missed in that run stand on the pending list with their figures. wakeup_time misses at slow_cold by 0.36 ns, now that the wakeup testbench starts from a fully discharged macro, and four of the ten mismatch seeds miss the amplitude row (0.634 dB worst). input_p1db has no figure at tt, because the compression testbench found no operating point for code 31 with the KLU solver. The testbench now uses the default solver, which the next sign-off run exercises. The input return loss at fast_hot (-9.43 dB) misses its stretch row. The core's own row, the deepest state's phase with the core alone (6.72 deg at tt against 5 deg), is on the pending list too.
+
+The specification check of the macro's configuration took 58 minutes and its planted fault 4 minutes on 8 cores, and the core's configuration (DRC, LVS, extraction, its row and its fault) ran after it. Other simulations shared the machine for the first 10 minutes of that run, and the whole `.ci/run` took more than 77 minutes, over the aim of 75 minutes. Most of it is the sparam testbench, which solves the whole macro's operating point for each of the 32 codes at three corners and ten mismatch seeds.
 
 ## 4. Use
 
