@@ -15,7 +15,7 @@ Vb2     vb2   0     1.65
 Vc3     vc3   0     {vdd - 0.45}
 
 * dV = VB3 - VB2, set for each state in the control block
-Vdv     vb3   vb2   -0.138
+Vdv     vb3   vb2   -0.1201
 
 * ----------------------------------------------------------------------------
 * Core, traces and Q1 bias
@@ -53,7 +53,7 @@ setplot const
 let target = 0
 
 * reference state, code 0
-alter vdv dc = -0.138
+alter vdv dc = -0.1201
 ac lin 11 10e9 15e9
 let s21 = 2*v(outl)
 wrdata core_phase_ref s21

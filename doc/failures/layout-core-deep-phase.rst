@@ -6,12 +6,19 @@ Symptom
 
 With the attempt-3 sizes (Q3 96 instances, R2 216 Ohm, CX 0.18 pF) the
 core row deep_state_phase of the core's own configuration missed its 5 deg
-at every corner: 6.72 deg at tt and 7.91 deg at slow_cold on the extracted
-core in the sign-off run of commit 445a495, with the reference at code 0's
-dV of -138 mV. The whole macro's deepest state lies within
--1.9 to +3.6 deg of code 0 at tt over 10 to 15 GHz, and its rms phase
-error is 3.66 deg (``signoff sim signoff/illstep.toml sparam --corner tt
---samples 0``).
+at every corner: 6.88 deg at tt, 8.00 deg at slow_cold and 6.62 deg at
+fast_hot on the extracted core (``signoff run signoff/illstep_core.toml``
+on the core committed in 445a495). The whole macro's deepest state lies
+within -1.9 to +3.6 deg of code 0 at tt over 10 to 15 GHz, and its rms
+phase error is 3.66 deg (``signoff sim signoff/illstep.toml sparam
+--corner tt --samples 0``).
+
+The row's reference state is the first core's code 0, dV = -120.1 mV.
+With the present code 0, -138 mV, the row read 6.72 deg at tt and 7.91 deg
+at slow_cold in the sign-off run of commit 445a495, but at fast_hot one
+operating point of the bisection fell back to a transient operating point
+that had not finished after 13 minutes, so the reference stays at
+-120.1 mV.
 
 Cause
 -----
