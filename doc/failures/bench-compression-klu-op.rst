@@ -22,4 +22,7 @@ Fix
 ---
 
 The testbench uses the default sparse solver, as the other testbenches
-do.
+do. In the sign-off run of commit be7c7e3 that gave -8.63 dBm at tt, but
+at slow_cold the transient then stopped on a too-small timestep at 17 ns
+in one of Q3's instances, where KLU had run. The row stands on the
+pending list until one setting runs every corner.

@@ -82,7 +82,7 @@ The second table is the run's own table (spec/table.md), with the worst figure o
 | rms_phase_error_mismatch | at most 5 | 4.045 | deg | tt sample 5 | 3.486 | 4.045 | met |
 | rms_amplitude_error_mismatch | at most 0.4 | 0.634 | dB | tt sample 3 | 0.225 | 0.634 | missed |
 
-The rows missed in that run stand on the pending list with their figures. wakeup_time misses at slow_cold by 0.36 ns, now that the wakeup testbench starts from a fully discharged macro, and four of the ten mismatch seeds miss the amplitude row (0.634 dB worst). input_p1db has no figure at tt, because the compression testbench found no operating point for code 31 with the KLU solver. The testbench now uses the default solver, which the next sign-off run exercises. The input return loss at fast_hot (-9.43 dB) misses its stretch row. The core's own row, the deepest state's phase with the core alone (6.88 deg at tt against 5 deg), is on the pending list too.
+The rows missed in that run stand on the pending list with their figures. wakeup_time misses at slow_cold by 0.36 ns, now that the wakeup testbench starts from a fully discharged macro, and four of the ten mismatch seeds miss the amplitude row (0.634 dB worst). input_p1db has no figure at tt, because the compression testbench found no operating point for code 31 with the KLU solver. With the default solver the sign-off run of commit be7c7e3 gave -8.63 dBm at tt but stopped at slow_cold on a too-small timestep, so the row stands on the pending list; that run's other figures match the tables above. The input return loss at fast_hot (-9.43 dB) misses its stretch row. The core's own row, the deepest state's phase with the core alone (6.88 deg at tt against 5 deg), is on the pending list too.
 
 The specification check of the macro's configuration took 58 minutes and its planted fault 4 minutes on 8 cores. Other simulations shared the machine for the first 10 minutes. The core's configuration then passed DRC, LVS and extraction, but its row at fast_hot hung in a transient operating point with the reference state at -138 mV, and the run was stopped 82 minutes after it began. The row's reference is back at -120.1 mV, where it converges at every corner (design failure note "Drawn core: the deepest state's phase into 50 Ohm"). Most of the time is the sparam testbench, which solves the whole macro's operating point for each of the 32 codes at three corners and ten mismatch seeds.
 
