@@ -35,8 +35,9 @@ Xlout   vcc   out   ind_q10   l=0.45n
 Xcout   out   rfout cap_cmim  w=12.86e-6  l=12.86e-6  m=1
 
 * Below the band the output port is otherwise almost lossless (|S22| 0.9991
-* and mu 1.0009 at 1 GHz, tt). 2 kOhm at the pin lifts mu there to 1.052,
-* and it costs an estimated 0.1 dB of gain in the band.
+* and mu 1.0009 at 1 GHz, tt). 2 kOhm at the pin lifts mu there to 1.052.
+* The reference gain fell from 9.528 to 9.469 dB at tt and from 8.785 to
+* 8.617 dB at slow_cold (sparam testbench, before and after).
 Xrlf    rfout gnd   gnd       rppd      w=1e-6      l=7.45e-6   m=1  b=0
 
 * bias and steering
