@@ -17,7 +17,7 @@ CONFIG   := signoff/illstep.toml
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists venv layout test check typical corners crossed wakeup clean
+.PHONY: all netlists venv layout test check typical corners crossed wakeup mismatch_terms clean
 
 all: netlists
 
@@ -208,6 +208,17 @@ wakeup: netlists venv layout
 	@rm -rf build/wakeup && mkdir -p build/wakeup
 	$(RECORD) runs/wakeup.txt $(SWEEP) \
 	  'signoff sim $(CONFIG) wakeup --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/wakeup'
+
+# ----------------------------------------------------------------------------
+# make mismatch_terms: the gain law's mismatch split by device group
+# ----------------------------------------------------------------------------
+
+# One group of devices draws its mismatch at a time, at tt on the schematic
+# core, and each group's departures are given as rms over its seeds.
+mismatch_terms: netlists venv
+	@rm -rf build/mismatch_terms
+	$(RECORD) runs/mismatch_terms.txt $(SWEEP) \
+	  '$(PYTHON) -m illstep.mismatch_terms build/mismatch_terms --seeds 8 --jobs 8'
 
 clean:
 	rm -rf build

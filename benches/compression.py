@@ -11,12 +11,20 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from illstep import measure  # noqa: E402
+from illstep import measure, parallel  # noqa: E402
 
+DECK = Path("benches/compression.sp")
 FREQ = 12e9
 MEASURED_PERIODS = 3
 LEVEL_PERIODS = 6
 R_SOURCE = 50.0
+WORKERS = 3
+SWEEP_PARAMETERS = ("lead_periods", "hold_periods", "hold_from", "hold_to")
+
+# KLU first, and the default sparse solver for a code whose KLU run fails.
+# Only the linear solver changes, so both read the same point.
+OPTIONS = (".options klu", "")
+ALTERNATIVE = "the default sparse solver"
 
 
 def fail(message):
@@ -24,7 +32,7 @@ def fail(message):
     sys.exit(1)
 
 
-def codes_swept(run_dir):
+def codes_swept():
     """The code that a sweep set, or else the deck's own list."""
     single = os.environ.get("SIGNOFF_CODE", "")
     if single:
@@ -36,16 +44,61 @@ def codes_swept(run_dir):
             if code != int(code) or code > 31:
                 fail(f"SIGNOFF_CODE is {single}, not a code from 0 to 31")
             return [int(code)]
-    deck_path = run_dir / "run.sp"
-    if not deck_path.is_file():
-        deck_path = Path("benches/compression.sp")
-    match = re.search(r"^\s*set\s+codes\s*=\s*\(([^)]*)\)", deck_path.read_text(), re.MULTILINE)
-    if not match:
-        fail(f"no 'set codes = ( ... )' line in {deck_path}")
+    match = re.search(r"^foreach code ([0-9 ]+)$", DECK.read_text(), re.MULTILINE)
+    if not match or not match.group(1).split():
+        fail(f"no 'foreach code' line with a list of codes in {DECK}")
+    return [int(word) for word in match.group(1).split()]
+
+
+def sweep_values():
+    """The deck's parameters that a sweep set, as .param values."""
+    values = {}
+    for name in SWEEP_PARAMETERS:
+        text = os.environ.get(f"SIGNOFF_{name.upper()}", "")
+        if not text:
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            fail(f"SIGNOFF_{name.upper()} is {text!r}, not a number")
+        if value != int(value):
+            fail(f"SIGNOFF_{name.upper()} is {text}, not a whole number")
+        values[name] = int(value)
+    return values
+
+
+def trouble(folder):
+    """The first line of a part's ngspice log that says why it stopped."""
+    log = folder / "run.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    for pattern in ("too small", "transient stopped", "convergence", "aborted", "error"):
+        for line in text.splitlines():
+            if pattern in line.lower():
+                return line.strip()
+    return "no reason in its log"
+
+
+def run_codes(run_dir, codes):
+    """Every code in its own ngspice process, WORKERS at a time."""
     try:
-        return [int(word) for word in match.group(1).split()]
-    except ValueError:
-        fail(f"unreadable code list in {deck_path}: {match.group(1).strip()}")
+        template = parallel.set_params(DECK.read_text(), sweep_values())
+        decks = [parallel.macro_deck(template, [code], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                     os.getcwd()) for code in codes]
+    except (KeyError, ValueError) as error:
+        fail(f"cannot build the decks: {error}")
+    results = parallel.run(decks, run_dir, [r"compression_\d+", r"compression_levels_\d+"], WORKERS,
+                           options=OPTIONS)
+    failed = []
+    for folder, status, used in sorted(results, key=lambda result: int(result[0].name[4:])):
+        code = codes[int(folder.name[4:])]
+        minutes = ((folder / "run.log").stat().st_mtime - (folder / "run.sp").stat().st_mtime) / 60
+        if status:
+            failed.append(f"code {code} ({trouble(folder)}, see {folder / 'run.log'})")
+        elif used != OPTIONS[0]:
+            print(f"code {code} failed with KLU and was rerun with {ALTERNATIVE}")
+        print(f"code {code} ran in {minutes:.1f} min")
+    if failed:
+        fail(f"ngspice failed twice for {', '.join(failed)}")
 
 
 def schedule(run_dir, code):
@@ -70,7 +123,9 @@ def schedule(run_dir, code):
 
 
 run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-codes = codes_swept(run_dir)
+codes = codes_swept()
+if "--run" in sys.argv:
+    run_codes(run_dir, codes)
 
 # ----------------------------------------------------------------------------
 # Gain against available power, each code

@@ -8,23 +8,25 @@ Illstep compression bench
 
 .param b4 = 0 b3 = 0 b2 = 0 b1 = 0 b0 = 0
 
-* A sweep may set code to run that code alone, lead_periods to lengthen the
-* first level, hold_periods to lengthen the held levels, and hold_from and
-* hold_to to hold the levels between them in place of each code's own.
-.param code = -1
+* compression.py sets these from a sweep's parameters. A hold_from above 90
+* keeps each code's own held levels.
 .param lead_periods = 48
-.param hold_from = 99 hold_to = 99 hold_periods = 24
-.csparam only = {code}
+.param hold_periods = 24
+.param hold_from    = 99
+.param hold_to      = 99
 .csparam lead = {lead_periods}
 .csparam held_from = {hold_from}
 .csparam held_to = {hold_to}
 .csparam held_periods = {hold_periods}
 
-* Fixed trapezoidal steps of 2 ps (about 42 a period). Near the compression
-* point they give the same gain departure as gear under its own error
-* control to 0.01 dB, in well under half the time. The default sparse
-* solver stays, because KLU found no operating point for code 31 at tt.
-.option method=trap trtol=50
+* Trapezoidal steps of at most 2 ps (about 42 a period), shortened by the
+* simulator's truncation-error control at large drive. With that control
+* relaxed (trtol=50) the rule rang at Q1's collector, and code 16 stopped on
+* a too-small timestep at +7 dBm at slow_cold. compression.py runs each
+* code with KLU first, which reads the same points in about two thirds of
+* the time, and again with the default sparse solver if KLU fails (code 31
+* at tt finds no operating point with KLU).
+.option method=trap
 
 * supply and references
 Vcc     vcc   0     {vdd}
@@ -61,10 +63,6 @@ Xdut rfin rfout vcc 0 pd g4 g3 g2 g1 g0 iref iptat illstep
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set codes = ( 0 16 31 )
-if only >= 0
-  set codes = ( $&only )
-end
 
 * ----------------------------------------------------------------------------
 * Codes
@@ -89,7 +87,7 @@ end
 * a point leaves them. Code 16 peaks within 0.05 dB
 * of a 1 dB expansion, so its point moves by more than 10 dB over the
 * corners, and it is read on 6-period levels.
-foreach code $codes
+foreach code 0 16 31
   setplot const
   let c = $code
   let bit4 = floor(c/16)
@@ -124,6 +122,13 @@ foreach code $codes
   set schedule = $curplot
   let period = 1/12e9
   let levels = 29
+
+  * A held code's point must lie within its held levels, so its sweep ends
+  * one level above them. That drops the most compressed levels, which are
+  * the slowest to simulate.
+  if hold_high < 7
+    let levels = hold_high + 22
+  end
   let pin_dbm = vector(levels) - 20
   let emf_v = sqrt(8 * 50 * 1e-3 * 10^(pin_dbm/10))
   let periods = 0*pin_dbm + 6
@@ -161,9 +166,20 @@ foreach code $codes
   alter @vamp[pwl] = tone
 
   * transient
+  set stop_s = $&stop
   save v(rfout) v(amp) v(xdut.tail)
   tran 2p $&stop 0 2p
-  wrdata compression_$code v(rfout) v(amp) v(xdut.tail)
+
+  * An aborted transient leaves a short plot and ngspice still exits 0. The
+  * record is written only when it reaches the end, so a missing table marks
+  * the failed code for compression.py.
+  let last = length(time) - 1
+  let reached = time[last]
+  if reached > $stop_s - 1p
+    wrdata compression_$code v(rfout) v(amp) v(xdut.tail)
+  else
+    echo "code $code: the transient stopped at $&reached s"
+  end
   destroy $curplot
   destroy $schedule
 end

@@ -4,30 +4,98 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from illstep import measure  # noqa: E402
+from illstep import measure, parallel  # noqa: E402
+
+DECK = Path("benches/wakeup.sp")
+TABLES = (r"wakeup_final\d\d\.txt", r"wakeup_wake\d\d\.txt")
 
 TONE_HZ = 12e9
 T_RELEASE = 41e-9
 FINAL_WINDOW = (6e-9, 12e-9)
-CODES = (0, 31)
+
+# last time point of each run in the deck
+STOP = {"final": 12e-9, "wake": 141e-9}
 
 # Bias nodes are averaged over whole tone periods, because BQ1 and VC3
 # carry the tone.
-NODES = {"bq1": "xdut.bq1", "vref": "xdut.vref", "vb2": "xdut.vb2", "vb3": "xdut.vb3",
-         "tap": "xdut.tap", "vc3": "xdut.vc3"}
+NODES = {"bq1": "xdut.bq1", "vref": "xdut.vref", "vb2b": "xdut.vb2b", "vb2": "xdut.vb2",
+         "vb3": "xdut.vb3", "tap": "xdut.tap", "vc3": "xdut.vc3"}
 DEPARTURE_AT = 30e-9
 AVERAGE_PERIODS = 12
 FC_THRESHOLD = 1.2
 
+# MSB's turn-off level on its gate ramp moves with VB2B and the PMOS threshold
+# over the corners, so the hold is taken as over once RAMP3 has reached 90 %
+# of its final level, where MSB is off at every corner.
+HOLD_FRACTION = 0.9
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def deck_codes():
+    """The codes of the deck's foreach line, each either 0 or 31."""
+    match = re.search(r"^foreach code ([0-9 ]+)$", DECK.read_text(), re.MULTILINE)
+    if not match or not match.group(1).split():
+        raise ValueError(f"no 'foreach code' line with a list of codes in {DECK}")
+    codes = [int(word) for word in match.group(1).split()]
+    if any(code not in (0, 31) for code in codes):
+        raise ValueError(f"{DECK} lists codes {codes}, but its gate pins take only codes 0 and 31")
+    return codes
+
+
+def trouble(folder):
+    """The first line of a code's ngspice log that says why it stopped."""
+    log = folder / "run.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    for pattern in ("too small", "transient stopped", "convergence", "aborted", "error"):
+        for line in text.splitlines():
+            if pattern in line.lower():
+                return line.strip()
+    return "no reason in its log"
+
+
+def run_codes(run_dir, codes):
+    """Every code in its own ngspice process, all at once."""
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise ValueError(f"cannot build the decks: {error.args[0]} is not set") from None
+    template = DECK.read_text()
+    decks = [parallel.macro_deck(template, [code], header, netlist, os.getcwd()) for code in codes]
+    results = parallel.run(decks, run_dir, TABLES, len(codes))
+
+    failed = []
+    for folder, status, _ in sorted(results, key=lambda result: int(result[0].name[4:])):
+        code = codes[int(folder.name[4:])]
+        minutes = ((folder / "run.log").stat().st_mtime - (folder / "run.sp").stat().st_mtime) / 60
+        print(f"code {code} ran in {minutes:.1f} min")
+        if status:
+            failed.append(f"code {code} ({trouble(folder)}, see {folder / 'run.log'})")
+    if failed:
+        raise ValueError(f"ngspice failed for {', '.join(failed)}")
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
 
 def table(run, kind, code):
-    return measure.read_wrdata(run / f"wakeup_{kind}{code:02d}.txt")
+    name = f"wakeup_{kind}{code:02d}.txt"
+    data = measure.read_wrdata(run / name)
+    if "time" not in data:
+        raise ValueError(f"{name} has no time column")
+    if data["time"][-1] < STOP[kind] - 1e-12:
+        raise ValueError(f"{name} stops at {data['time'][-1]:.4g} s, before the run's end at {STOP[kind]:.4g} s")
+    return data
 
 
 def column(data, net):
@@ -72,8 +140,18 @@ def fast_charge_end(wake):
     return float(t[after[0]])
 
 
+def hold_end(wake, t_fc_end):
+    """First rise of the VB2B hold switch's gate through 90 % of its final level after FC, in seconds."""
+    t, ramp = wake["time"], column(wake, "xdut.xwake.ramp3")
+    level = HOLD_FRACTION * ramp[-1]
+    after = np.nonzero((t > t_fc_end) & (ramp > level))[0]
+    if ramp[-1] < 1.0 or len(after) == 0:
+        raise ValueError("the VB2B hold does not end within the record")
+    return float(t[after[0]])
+
+
 def dv_after_fast_charge_mv(wake, final, t_end):
-    """dV's departure when FC ends, and its largest departure from then on, in mV."""
+    """dV's departure at t_end, and its largest departure from then on, in mV."""
     t = wake["time"]
     dv = column(wake, "xdut.vb3") - column(wake, "xdut.vb2") - (final["vb3"] - final["vb2"])
     period = 1 / TONE_HZ
@@ -93,9 +171,13 @@ def settle_ns(wake, final_run):
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    codes = deck_codes()
+    if "--run" in sys.argv:
+        run_codes(run, codes)
+
     figures = {}
     times = {}
-    for code in CODES:
+    for code in codes:
         final_run, wake = table(run, "final", code), table(run, "wake", code)
         final = finals(final_run)
         times[code] = settle_ns(wake, final_run)
@@ -107,6 +189,11 @@ def main():
         figures[f"fast_charge_code{code:02d}_ns"] = (t_end - T_RELEASE) * 1e9
         figures[f"dv_fc_end_code{code:02d}_mv"] = at_end
         figures[f"dv_after_fc_code{code:02d}_mv"] = worst
+        t_hold = hold_end(wake, t_end)
+        at_hold, worst = dv_after_fast_charge_mv(wake, final, t_hold)
+        figures[f"hold_end_code{code:02d}_ns"] = (t_hold - T_RELEASE) * 1e9
+        figures[f"dv_hold_end_code{code:02d}_mv"] = at_hold
+        figures[f"dv_after_hold_code{code:02d}_mv"] = worst
     figures["settle_ns"] = max(times.values())
 
     for name, value in figures.items():

@@ -67,39 +67,62 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-* bias nodes for their departures from final at 30 ns, and the one-shot
-save rfout xdut.bq1 xdut.vref xdut.vb2 xdut.vb3 xdut.tap xdut.vc3 xdut.xwake.fc
+* bias nodes for their departures from final at 30 ns, the one-shot and the
+* gate ramp of the VB2B hold switch
+save rfout xdut.bq1 xdut.vref xdut.vb2b xdut.vb2 xdut.vb3 xdut.tap xdut.vc3 xdut.xwake.fc
++ xdut.xwake.ramp3
 
-* settled reference runs, PD low throughout
-alterparam pdon = 0
-alterparam ton = 0
-alterparam g31 = 0
-reset
-tran 8p 12n 0 8p
-wrdata wakeup_final00.txt v(rfout) v(xdut.bq1) v(xdut.vref) v(xdut.vb2) v(xdut.vb3) v(xdut.tap) v(xdut.vc3)
-destroy all
+* ----------------------------------------------------------------------------
+* Codes
+* ----------------------------------------------------------------------------
 
-alterparam g31 = 1
-reset
-tran 8p 12n 0 8p
-wrdata wakeup_final31.txt v(rfout) v(xdut.bq1) v(xdut.vref) v(xdut.vb2) v(xdut.vb3) v(xdut.tap) v(xdut.vc3)
-destroy all
+* wakeup.py runs each code of this list as its own ngspice process. Every
+* gate pin follows g31, so only codes 0 and 31 can be listed.
+foreach code 0 31
+  setplot const
+  let gate = $code / 31
+  alterparam g31 = $&gate
 
-* wake-up runs
-alterparam pdon = 1
-alterparam ton = 37e-9
-alterparam g31 = 0
-reset
-tran 8p 141n 35n 8p uic
-wrdata wakeup_wake00.txt v(rfout) v(xdut.bq1) v(xdut.vref) v(xdut.vb2) v(xdut.vb3) v(xdut.tap)
-+ v(xdut.vc3) v(xdut.xwake.fc)
-destroy all
+  * The tag is quoted to stay a string (00), and braced where a file name
+  * goes on after it, because ngspice reads $tag.txt as one variable.
+  set tag = $code
+  if $code < 10
+    set tag = "0$code"
+  end
 
-alterparam g31 = 1
-reset
-tran 8p 141n 35n 8p uic
-wrdata wakeup_wake31.txt v(rfout) v(xdut.bq1) v(xdut.vref) v(xdut.vb2) v(xdut.vb3) v(xdut.tap)
-+ v(xdut.vc3) v(xdut.xwake.fc)
+  * settled reference run, PD low throughout
+  alterparam pdon = 0
+  alterparam ton = 0
+  reset
+  tran 8p 12n 0 8p
+
+  * An aborted transient leaves a short plot and ngspice still exits 0, so
+  * each table is written only when its run reached the end.
+  let last = length(time) - 1
+  let reached = time[last]
+  if reached > 12n - 1p
+    wrdata wakeup_final{$tag}.txt v(rfout) v(xdut.bq1) v(xdut.vref) v(xdut.vb2b) v(xdut.vb2) v(xdut.vb3)
++   v(xdut.tap) v(xdut.vc3)
+  else
+    echo "code $code: the final transient stopped at $&reached s"
+  end
+  destroy all
+
+  * wake-up run
+  alterparam pdon = 1
+  alterparam ton = 37e-9
+  reset
+  tran 8p 141n 35n 8p uic
+  let last = length(time) - 1
+  let reached = time[last]
+  if reached > 141n - 1p
+    wrdata wakeup_wake{$tag}.txt v(rfout) v(xdut.bq1) v(xdut.vref) v(xdut.vb2b) v(xdut.vb2) v(xdut.vb3)
++   v(xdut.tap) v(xdut.vc3) v(xdut.xwake.fc) v(xdut.xwake.ramp3)
+  else
+    echo "code $code: the wake transient stopped at $&reached s"
+  end
+  destroy all
+end
 .endc
 
 .end

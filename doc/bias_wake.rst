@@ -157,11 +157,14 @@ so it never fires on entry into power-down. MPDL resets the delay node
 DL to VCC on entry into power-down, so the one-shot has its full length
 after a short power-down.
 
-The cell charges two nodes on wake. BQ1 is held by a replica diode
+The cell charges four nodes on wake. BQ1 is held by a replica diode
 while FC is high, and TAP, the base node of the VB3 follower array, is
 held at a copy of the selected string tap from PD falling until about
-30 ns after FC ends. The other bias nodes are charged by their own
-drivers (4.5).
+30 ns after FC ends. VREF is pulled up to VCC until about 3.5 ns after
+FC, so the resistor string charges ahead of its final level, and VB2B,
+the VB2 follower's base, is held at a replica of its final value until
+about 7 ns after FC. The other bias nodes are charged by their own drivers
+(4.6).
 
 The cell ports are listed in the following table.
 
@@ -174,7 +177,9 @@ PDB     out        complement of PD
 BQ1     inout      fast charge of Q1's bias node
 VB3     inout      3 pF of decoupling, grounded in power-down
 TAP     inout      fast charge of the VB3 follower's base
-SENSE   in         the DAC's sense-tree output (4.3)
+SENSE   in         the DAC's sense-tree output (4.4)
+VREF    inout      boost of the string's top, replica reference
+VB2B    inout      fast charge of the VB2 follower's base
 VCC     supply
 GND     ground
 ======  =========  ===================================================
@@ -206,7 +211,7 @@ full IPTAT current and about twice that with the present string at half the
 current, and far longer for the deeper codes (design review, finding W2). VB3 follows TAP less one VBE,
 and dV at code 31 moves the gain by about 0.25 dB per mV. The wake cell
 therefore takes the selected tap from a second, lightly loaded tree in
-the DAC (4.3) and copies it onto TAP through a switch.
+the DAC (4.4) and copies it onto TAP through a switch.
 
 - The sense tree passes the selected tap to SENSE. SENSE carries only
   the base current of the sense shifter QLS, and the sense tree's
@@ -253,7 +258,71 @@ active power. With PD high, MPR removes its bias, MPDR and MPMR hold the
 PMOS gates at VCC, and MNSE, MNHO and MNV3 ground SENSE, HOLD and VB3,
 so no follower's base floats at VCE = VCC.
 
-4.3 Sense tree in the DAC
+4.3 Boost of VREF and hold of VB2B
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The string and VB2B both hang from VREF and both start from ground. The
+string charges through its own resistance into the closed switches of
+the two tap trees, about 2 pF of gate capacitance, and VB2B charges
+through RO into the collector-base capacitance of the 96 VB2 followers,
+about 0.2 pF. Both tails are about 6 ns at slow_cold, but VB2B starts
+much further behind, and dV at code 31 was 17.9 mV high 30 ns after PD
+release there. A fast VB2B alone leaves the string's tail in dV (design
+failure note "Wake-up: a fast VB2B alone left the string's tail in dV"),
+so the cell charges both from the same edge, each towards its own final
+value.
+
+- MPVB, a 200 um PMOS from VCC, pulls VREF to within a few mV of VCC
+  until RAMP2 has risen, about 3.5 ns after FC. Every tap then charges
+  towards a level about 40 mV above its final value, which the string
+  nears at the end of FC. When VREF falls back, the string is within a
+  few mV of its final level at code 31.
+- VBR, the base of a replica of the VB2 follower, lies below VREF by the
+  replica's base current across RVR. The replica is 16 npn13G2 at 200 uA
+  each, eight times the follower array's current, and RVR (4 kOhm) is
+  about an eighth of RO less the replica's higher beta. VBR then lies
+  within 2.5 mV of VB2B's final value at the three corners (table below).
+- MSB joins VBR to VB2B from PD falling. During the boost both sit about
+  40 mV high, and they come back with VREF through MSB and RVR within a
+  few ns. RAMP3 (18 kOhm and 0.3 pF) opens MSB about 7 ns after FC, and
+  RO takes VB2B the rest of the way with its own tail, which removes the
+  replica's error well before the settling time.
+- VB2B carries only 0.2 pF, so the overlap charge of MSB's rising gate
+  would move it by millivolts. The NMOS dummy MNDB on VB2B takes RAMP3B,
+  which falls as RAMP3 rises, and cancels it (design failure note
+  "Wake-up: the VB2B hold switch released charge onto VB2B").
+- MNEV switches the replica's 3 mA on from PD falling until RAMP4
+  (43 kOhm and 0.3 pF) crosses mid-rail, 12 to 16 ns after FC and some
+  6 ns after MSB has opened. The replica's base current lowers VREF by about
+  0.7 mV while it flows, and TAP follows a step of VREF at once while
+  VB2B follows it through RO, so the turn-off is placed well before the
+  settling time (design failure note "Wake-up: the replica's turn-off
+  stepped VREF").
+- FCD and FCE are buffered copies of FC and FCB that drive the new ramps,
+  so FC, FCB and the TAP switch's ramps keep their former load.
+
+The replica's current is set by RVR and REV from VBR less one VBE, while
+the follower array's sink follows IREF, so the replica's drop moves with
+VBE over the corners. The following table compares the replica's drop
+with RO's from operating points at code 31 (``cd build/wake2/q && ngspice
+-b rep_CORNER.sp`` for the replica, and the final points of the plain
+decks for RO).
+
+=========  =============  ==============  =============
+Corner     VREF less VBR  VREF less VB2B  VBR less VB2B
+=========  =============  ==============  =============
+tt         15.6 mV        16.1 mV         +0.5 mV
+slow_cold  13.1 mV        15.6 mV         +2.4 mV
+fast_hot   13.3 mV        12.0 mV         -1.3 mV
+=========  =============  ==============  =============
+
+Everything added here draws current only from PD falling until RAMP4
+crosses mid-rail, about 3.2 mA in the replica and up to 2 mA in MPVB. In
+power-down and once the wake-up is over, FCE holds RAMP2, RAMP3 and RAMP4
+at VCC and FCD holds RAMP3B at ground, so MPVB, MSB and MNEV are off and
+no resistor of the ramps carries current.
+
+4.4 Sense tree in the DAC
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The sense tree in illstep_dac is a second tap tree beside the main one.
@@ -267,11 +336,11 @@ selected tap, which lowers every tap by that current times the string
 above it (0.66 mV at code 0 at tt), and the string's grading includes it
 (section 6 of "Steering DAC and cascode-base bias").
 
-4.4 Device sizes
+4.5 Device sizes
 ~~~~~~~~~~~~~~~~
 
-The sizes of the TAP path and their reasons are listed in the following
-table. The bias reference gives units of about 30 uA at tt.
+The sizes of the TAP, VREF and VB2B paths and their reasons are listed
+in the following table. The bias reference gives units of about 30 uA at tt.
 
 ==========  =====================  ==============================================
 Device      Size                   Reason
@@ -284,25 +353,33 @@ MPO         hv PMOS 100/0.45 um    3 mA while TAP is low
 MNO         8 x hv NMOS 2/1 um     240 uA, pulls HOLD down after an overshoot
 CCM         cap_cmim 5x5 um        40 fF Miller capacitor
 MSW         hv PMOS 20/0.45 um     350 Ohm from HOLD to TAP
-MND         hv NMOS 16/0.45 um     cancels MSW's overlap charge
+MND         hv NMOS 20/0.45 um     cancels MSW's overlap charge
 RRP, RRPB   rppd 0.5x130 um        67 kOhm, with CRP and CRPB (0.3 pF) the switch
                                    opens 30 ns after FC
 RF          rppd 1x44 um           FLOOR about 0.45 V below VCC
 CVB3        cap_cmim 45x45 um      3 pF on VB3
+MPVB        hv PMOS 200/0.45 um    about 30 Ohm, VREF near VCC during the boost
+QVR         16 x npn13G2 Nx=1      replica follower, 200 uA each
+RVR         rppd 1x15 um           4 kOhm, the replica's base-current drop
+REV         rppd 8x15 um           500 Ohm, 3.2 mA in the replica at tt
+MNEV        hv NMOS 80/0.45 um     replica enable
+MSB         hv PMOS 4/0.45 um      about 1 kOhm from VBR to VB2B
+MNDB        hv NMOS 2.4/0.45 um    cancels MSB's overlap charge
+RRP2        rppd 0.5x9 um          4.7 kOhm, with MPVB's gate the boost ends
+                                   about 3.5 ns after FC
+RRP3        rppd 0.5x35 um         18 kOhm, with CRP3 (0.3 pF) MSB opens about
+                                   7 ns after FC; RRP3B and CRP3B alike
+RRP4        rppd 0.5x84 um         43 kOhm, with CRP4 (0.3 pF) the replica is
+                                   off 12 to 16 ns after FC
 ==========  =====================  ==============================================
 
-4.5 Nodes without a charge path
+4.6 Nodes without a charge path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The other bias and decoupling nodes are charged by their own drivers:
 
-- VREF charges through the divider's 127 Ohm top leg, and its remaining
-  rise follows the string's charging current. It is about 50 mV low 4 ns
-  after PD release and within 1 mV 30 ns after it (wakeup testbench, tt).
-- VB2 is charged by its 96-instance follower array, whose base takes VREF
-  through RO (88 string units). RO with the followers' collector-base
-  capacitance sets a tail of about 5.5 ns, about that of the string's
-  own, and VB2 is 8.7 mV low 30 ns after release at tt.
+- VB2 is charged by its 96-instance follower array and follows VB2B less
+  one VBE.
 - VB3 follows TAP less one VBE through the VB3 follower array.
 - VC3 rests at VCC through the 66 Ohm collector resistor in power-down
   and settles with a 0.5 ns time constant once Q3 conducts.
@@ -312,7 +389,8 @@ The other bias and decoupling nodes are charged by their own drivers:
 
 A PMOS across RO, closed while FC is high, charged VB2 at once but left
 dV further from its final value, because the string's tail remained
-(design failure note "Wake-up: a bypass of RO that unbalanced dV").
+(design failure note "Wake-up: a bypass of RO that unbalanced dV"). The
+boost of VREF (4.3) now charges the string from the same edge.
 
 5. Testbenches
 --------------
@@ -365,27 +443,66 @@ The sign-off figures of the bias and wake cells (active power, power-down
 current, bias loop and wake-up time at every corner) are given in the
 Illstep README, section 3.
 
-Before the testbench started from a fully discharged macro, it released PD
-40 ns after asserting it from the active state. The following table gives
-code 31 on that testbench with the present cells, from ``signoff sim
-signoff/illstep.toml wakeup --corner CORNER --samples 0``. The departures
-are taken 30 ns after PD release, each less the node's final value.
+The following table gives the wakeup testbench's figures with the boost of
+VREF and the hold of VB2B, from the fully discharged start, from ``signoff
+sim signoff/illstep.toml wakeup --corner CORNER --samples 0``. The
+departures are taken 30 ns after PD release, each less the node's final
+value. The testbench also gives the end of the VB2B hold, where MSB's gate
+ramp RAMP3 reaches 90 % of its final level and MSB is off at every corner,
+and the largest departure of dV from then on, both from the post script
+as committed. At slow_cold and tt it was run again on the
+records of those runs (``SIGNOFF_DIR=RUN/spec/wakeup/CORNER python3
+benches/wakeup.py``) after the hold's end was moved to 90 % of RAMP3's
+final level, which leaves every other figure as it was.
 
-==========================  ========  =========  ========
-Figure                      tt        slow_cold  fast_hot
-==========================  ========  =========  ========
-settle_code31_ns            30.32     46.74      37.86
-settle_code00_ns            13.70     15.74      11.82
-departure_code31_vb2_mv     -8.71     -18.66     -3.45
-departure_code31_tap_mv     -7.38     -10.06     -5.44
-departure_code31_dv_mv      0.73      7.89       -2.49
-==========================  ========  =========  ========
+===========================  ========  =========  ========
+Figure                       tt        slow_cold  fast_hot
+===========================  ========  =========  ========
+settle_code31_ns             34.37     37.91      32.28
+settle_code00_ns             12.86     15.00      11.15
+departure_code31_vb2b_mv     0.44      4.17       -0.17
+departure_code31_vb2_mv      0.72      4.78       -0.10
+departure_code31_tap_mv      -0.98     0.69       -0.78
+departure_code31_dv_mv       -1.79     -4.13      -0.83
+fast_charge_code31_ns        15.54     18.39      12.99
+hold_end_code31_ns           30.78     36.32      25.81
+dv_after_hold_code31_mv      -1.32     0.72       -3.68
+===========================  ========  =========  ========
 
-From the fully discharged start, code 31 settled in 32.8 ns at tt in the
-same testbench deck run once for code 31 alone, with VB2 -1.59 mV, TAP
--1.48 mV and dV -0.02 mV off 30 ns after release. A whole-macro mismatch
-sample of the wakeup testbench (``--samples 2``) did not finish within
-signoff's 60 minutes on the loaded machine, so no mismatch figure exists.
+Before the boost and the hold, the same testbench gave 35.86 ns at tt,
+50.36 ns at slow_cold and 37.65 ns at fast_hot (sign-off run of commit
+445a495), and dV at code 31 was 17.93 mV high 30 ns after release at
+slow_cold, with VB2 29.7 mV and TAP 11.0 mV low (``signoff sim
+signoff/illstep.toml wakeup --corner slow_cold --samples 0`` on that
+netlist). dV now departs with the same sign at the three corners, by
+0.8 mV at fast_hot, 1.8 mV at tt and 4.1 mV at slow_cold, which is mostly
+VB2B's remaining tail after the hold.
+
+The hold of VB2B ends while VB2B is still coming back from the boost. A
+plain deck of the testbench without the tone, run once as built and once
+with MSB held closed and the replica left on, gives the release's effect
+on VB2B and dV at code 31 in the following table (``cd build/wake2/q &&
+ngspice -b tt31v13.sp``, ``tt31v13h.sp``, ``sc31v13.sp`` and
+``sc31v13h.sp``, with ``python3 step.py tt31v13 tt31v13h`` and the same
+for slow_cold).
+
+=================================  ========  =========
+Difference, released less held     tt        slow_cold
+=================================  ========  =========
+VB2B, largest                      +14.8 mV  +11.8 mV
+dV, largest                        -11.6 mV  -9.4 mV
+dV, 30 ns after PD release         -0.6 mV   -3.0 mV
+=================================  ========  =========
+
+MSB's gate ramp lowers its conductance while VB2B still follows VBR down
+from the boost, so the release is gradual rather than a step, and RO
+removes the difference with its own tail. Late in the record the held
+deck's own errors dominate the difference (the replica's 0.7 mV on VREF
+and, at slow_cold, VBR's 2.4 mV).
+
+A whole-macro mismatch sample of the wakeup testbench (``--samples 2``) did
+not finish within signoff's 60 minutes on the loaded machine before the
+boost was added, so no mismatch figure exists.
 
 7. Open items
 -------------
@@ -395,12 +512,30 @@ The wake path's open findings are those of the design review's section 4
 
 - The hold buffer's offset is not trimmed. About 2.6 mV at 1 sigma (hand
   estimate) reaches dV at code 31 while MSW conducts, and beyond about
-  1.3 mV code 31 settles after 50 ns at tt (W1).
+  1.3 mV code 31 settles after 50 ns at tt (W1). The VB2B hold has no
+  such term, since it ends about 7 ns after FC and RO takes VB2B the rest
+  of the way.
 - Codes between 0 and 31 settle more slowly, because TAP hangs on up to
   4.5 kOhm of tree and string once MSW opens (W2). The wakeup row names
-  codes 0 and 31 only.
-- VB2's tail and the string's tail are both about 5.5 ns at tt but do not
-  track over the corners (W4), so the slow corners keep less margin.
+  codes 0 and 31 only. With the boost, dV at tt is 2.45 mV low at code 8
+  and 1.31 mV low at code 16 50 ns after release, against 5.34 mV and
+  3.06 mV before (plain decks without the tone, ``cd build/wake2/q &&
+  ngspice -b tt8v13.sp``, ``tt16v13.sp``, ``tt8base.sp`` and
+  ``tt16base.sp``, finals from the matching ``_fin.sp`` decks), so code 8
+  is still about 0.27 dB off there.
+- VB2B leaves its hold while it still follows VBR back from the boost,
+  up to 15 mV above its held course at tt (section 6). MSB's ramp needs a
+  delayed edge of its own, buffered from RAMP2, so that MSB is fully on
+  until the boost has ended (design failure note "Wake-up: starting MSB's
+  ramp from the boost's ramp ended the boost late").
+- The replica's current follows VBR less one VBE rather than IREF, so VBR
+  lies 2.4 mV above VB2B's final value at slow_cold and 1.3 mV below it at
+  fast_hot (section 4.3). A replica sink mirrored from IREF would remove
+  most of this, at the cost of gate capacitance on IREF.
+- MSW's release moves TAP by up to +0.4 mV 40 to 50 ns after PD release
+  at slow_cold (W7), which is now the largest departure of dV after the
+  VB2B hold there. MND was widened from 16 to 20 um, which brought it from
+  +0.5 mV (plain decks ``sc31v11.sp`` and ``sc31v11m.sp``).
 - A PD pulse shorter than about 6 ns gives no fast charge (W5), and FC does
   not fire on a supply ramp with PD low (W6).
 - RER and RRL copy the series losses of the 0.2 nH degeneration inductor

@@ -44,6 +44,16 @@ def macro_deck(template, codes, header, netlist, root):
     return "\n".join(parts) + "\n"
 
 
+def set_params(template, values):
+    """The deck with the value of each named `.param NAME = VALUE` line replaced."""
+    for name, value in values.items():
+        pattern = rf"^(\.param\s+{re.escape(name)}\s*=\s*)\S+[ \t]*$"
+        template, count = re.subn(pattern, lambda match: match[1] + str(value), template, flags=re.M | re.I)
+        if count != 1:
+            raise ValueError(f"the bench deck has {count} lines '.param {name} = ...', not one")
+    return template
+
+
 def _start(folder, text):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)

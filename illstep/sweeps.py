@@ -67,15 +67,19 @@ def commit():
     return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "no commit"
 
 
+# A deck bench's post script writes post.log and a command bench writes command.log
+FIGURE_LOGS = ("post.log", "command.log")
+
+
 def post_logs(command):
-    """Every post script's output in the signoff folders that a command names with --out.
+    """Every post script's or command's output in the signoff folders that a command names with --out.
 
     signoff's own summary cuts a long list of figures short, so the record
     takes them whole from here.
     """
     lines = []
     for folder in re.findall(r"--out\s+(\S+)", command):
-        for log in sorted(Path(folder).glob("spec/*/*/post.log")):
+        for log in sorted(path for name in FIGURE_LOGS for path in Path(folder).glob(f"spec/*/*/{name}")):
             lines.append(f"post of {log.parent.parent.name} {log.parent.name}:")
             lines += [f"    {line}" for line in log.read_text(errors="replace").splitlines() if line.strip()]
     return lines
@@ -109,8 +113,11 @@ def run_file(folder, name, bench="compression"):
 
 
 def post_figures(folder, bench="compression"):
-    """Figures that the post script printed in the one run of bench under folder."""
-    log = run_file(folder, "post.log", bench)
+    """Figures that the post script or the command printed in the one run of bench under folder."""
+    found = [path for name in FIGURE_LOGS for path in Path(folder).glob(f"spec/{bench}/*/{name}")]
+    if len(found) != 1:
+        raise ValueError(f"{folder}: expected the figures of one run of {bench}, found {len(found)}")
+    log = found[0]
     figures = {}
     for line in log.read_text(errors="replace").splitlines():
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)

@@ -44,6 +44,6 @@ Xrlf    rfout gnd   gnd       rppd      w=1e-6      l=7.45e-6   m=1  b=0
 Xbias   iref bq1 vb2 vb3 qbe pdi pdb vcc gnd          illstep_bias
 Xdac    g4 g3 g2 g1 g0 iptat vref vb3 tap sense vb2b qbe pdi pdb vcc gnd  illstep_dac
 Xcbias  vref vb2b vb2 vb3 vc3 pdi pdb vcc gnd         illstep_cbias
-Xwake   pd pdi pdb bq1 vb3 tap sense vcc gnd          illstep_wake
+Xwake   pd pdi pdb bq1 vb3 tap sense vref vb2b vcc gnd  illstep_wake
 
 .ends illstep

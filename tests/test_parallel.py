@@ -120,3 +120,33 @@ def test_run_without_results_fails_after_the_last_options(tmp_path):
                            options=("", "* second try"))
     assert results == [(tmp_path / "part0", 1, "* second try")]
     assert not (tmp_path / "dv_0").exists()
+
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+
+PARAMETERS = """Test bench
+.param lead_periods = 48
+.param hold_from    = 99
+.param hold = 1
+.control
+.endc
+"""
+
+
+def test_set_params_replaces_only_the_named_lines():
+    deck = parallel.set_params(PARAMETERS, {"lead_periods": 204, "hold_from": "-9"})
+    assert ".param lead_periods = 204" in deck.splitlines()
+    assert ".param hold_from    = -9" in deck.splitlines()
+    assert ".param hold = 1" in deck.splitlines()
+
+
+def test_set_params_without_the_line_fails():
+    with pytest.raises(ValueError, match="hold_to"):
+        parallel.set_params(PARAMETERS, {"hold_to": 0})
+
+
+def test_set_params_with_two_lines_fails():
+    with pytest.raises(ValueError, match="2 lines"):
+        parallel.set_params(PARAMETERS + ".param hold = 2\n", {"hold": 3})

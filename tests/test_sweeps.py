@@ -54,10 +54,10 @@ def test_no_parallel_slot_fails():
 # Figures of run folders
 # ----------------------------------------------------------------------------
 
-def write_run(folder, post, held=(), point="tt_code_31.0"):
+def write_run(folder, post, held=(), point="tt_code_31.0", log="command.log"):
     run = folder / "spec" / "compression" / point
     run.mkdir(parents=True)
-    (run / "post.log").write_text(post)
+    (run / log).write_text(post)
     rows = [" pin_dbm emf_v end_s periods"]
     for index, dbm in enumerate(range(-20, 5)):
         periods = 204 if index == 0 or dbm in held else 6
@@ -71,6 +71,11 @@ def test_post_figures_and_held_levels(tmp_path):
     assert sweeps.post_figures(folder) == {"ip1db_dbm": -11.8, "ip1db_code31_dbm": -11.8}
     assert sweeps.held_levels(folder) == (-13, -10)
     assert sweeps.code_figure(sweeps.post_figures(folder), 31, "run") == -11.8
+
+
+def test_post_figures_of_a_deck_bench(tmp_path):
+    folder = write_run(tmp_path, "ip1db_code31_dbm = -11.800\n", log="post.log")
+    assert sweeps.post_figures(folder) == {"ip1db_code31_dbm": -11.8}
 
 
 def test_garbled_or_missing_figures_fail(tmp_path):
@@ -161,7 +166,7 @@ def test_mu_minima_bad_input_fails():
 def test_record_takes_every_post_figure(tmp_path):
     run = tmp_path / "out" / "spec" / "sparam" / "tt"
     run.mkdir(parents=True)
-    (run / "post.log").write_text("ref_gain_db = 9.855\n" + "".join(f"dv_code{n:02d}_mv = {n}\n" for n in range(32)))
+    (run / "command.log").write_text("ref_gain_db = 9.855\n" + "".join(f"dv_code{n:02d}_mv = {n}\n" for n in range(32)))
     runs = sweeps.run_all([f"echo 'sparam tt: ref_gain_db=9.855 and 11 more' # --out {tmp_path / 'out'}"], parallel=1)
     text = sweeps.record("make sweep", runs, when="now", revision="abc123")
     assert "post of sparam tt:" in text

@@ -11,9 +11,11 @@ C {iopin.sym} -600 60 0 0 {name=p4 lab=BQ1}
 C {iopin.sym} -600 80 0 0 {name=p5 lab=VB3}
 C {iopin.sym} -600 100 0 0 {name=p6 lab=TAP}
 C {iopin.sym} -600 120 0 0 {name=p7 lab=SENSE}
-C {iopin.sym} -600 140 0 0 {name=p8 lab=VCC}
-C {iopin.sym} -600 160 0 0 {name=p9 lab=GND}
-T {Illstep wake: PD buffers, fast-charge one-shot, BQ1 and TAP charge paths} -600 -120 0 0 0.4 0.4 {}
+C {iopin.sym} -600 140 0 0 {name=p10 lab=VREF}
+C {iopin.sym} -600 160 0 0 {name=p11 lab=VB2B}
+C {iopin.sym} -600 180 0 0 {name=p8 lab=VCC}
+C {iopin.sym} -600 200 0 0 {name=p9 lab=GND}
+T {Illstep wake: PD buffers, fast-charge one-shot, BQ1, TAP, VREF and VB2B charge paths} -600 -120 0 0 0.4 0.4 {}
 T {MOS junction areas are left at 0, so the kit subcircuit computes them.} -600 -80 0 0 0.2 0.2 {}
 T {SENSE is the DAC's sense-tree output, the selected string tap with no load but QLS's base current.} -600 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNI1 model=sg13_hv_nmos spiceprefix=X w=1e-6 l=0.45e-6 ng=1 m=1}
@@ -308,7 +310,7 @@ C {sg13g2_pr/cap_cmim.sym} 2800 640 0 0 {name=CRPB model=cap_cmim spiceprefix=X 
 C {lab_pin.sym} 2800 610 0 1 {name=l185 sig_type=std_logic lab=RAMPB}
 C {lab_pin.sym} 2800 670 0 1 {name=l186 sig_type=std_logic lab=GND}
 T {as CRP} 2880 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 800 0 0 {name=MND model=sg13_hv_nmos spiceprefix=X w=16e-6 l=0.45e-6 ng=2 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 800 0 0 {name=MND model=sg13_hv_nmos spiceprefix=X w=20e-6 l=0.45e-6 ng=2 m=1}
 C {lab_pin.sym} 2820 770 0 1 {name=l187 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 2780 800 0 0 {name=l188 sig_type=std_logic lab=RAMPB}
 C {lab_pin.sym} 2820 830 0 1 {name=l189 sig_type=std_logic lab=TAP}
@@ -324,3 +326,129 @@ C {lab_pin.sym} 2780 1120 0 0 {name=l194 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 2820 1150 0 1 {name=l195 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 2820 1120 0 1 {name=l196 sig_type=std_logic lab=GND}
 T {discharges CVB3 in power-down} 2880 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 0 0 0 {name=MPVB model=sg13_hv_pmos spiceprefix=X w=200e-6 l=0.45e-6 ng=20 m=1}
+C {lab_pin.sym} 3520 -30 0 1 {name=l197 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 3480 0 0 0 {name=l198 sig_type=std_logic lab=RAMP2}
+C {lab_pin.sym} 3520 30 0 1 {name=l199 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 3520 0 0 1 {name=l200 sig_type=std_logic lab=VCC}
+T {about 30 Ohm: VREF within 10 mV of VCC until about 3.5 ns after FC, so the string charges some 40 mV ahead of its final level} 3580 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 160 0 0 {name=MNRP2 model=sg13_hv_nmos spiceprefix=X w=8e-6 l=0.45e-6 ng=1 m=1}
+C {lab_pin.sym} 3520 130 0 1 {name=l201 sig_type=std_logic lab=RAMP2}
+C {lab_pin.sym} 3480 160 0 0 {name=l202 sig_type=std_logic lab=FCD}
+C {lab_pin.sym} 3520 190 0 1 {name=l203 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 3520 160 0 1 {name=l204 sig_type=std_logic lab=GND}
+T {starts the boost within 1 ns of PD falling} 3580 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3500 320 0 0 {name=RRP2 model=rppd body=GND spiceprefix=X b=0 m=1 w=0.5e-6 l=9e-6}
+C {lab_pin.sym} 3500 290 0 1 {name=l205 sig_type=std_logic lab=FCE}
+C {lab_pin.sym} 3500 350 0 1 {name=l206 sig_type=std_logic lab=RAMP2}
+T {4.7 kOhm with MPVB's gate: the boost ends about 3.5 ns after FC, and its gate edge lifts VREF little} 3580 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 3500 480 0 0 {name=QVR[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3520 450 0 1 {name=l207 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 3480 480 0 0 {name=l208 sig_type=std_logic lab=VBR}
+C {lab_pin.sym} 3520 510 0 1 {name=l209 sig_type=std_logic lab=VER}
+C {lab_pin.sym} 3520 480 0 1 {name=l210 sig_type=std_logic lab=GND}
+T {VB2 follower replica: 16 x Nx=1 at 200 uA, 8 times the array's current} 3580 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3500 640 0 0 {name=RVR model=rppd body=GND spiceprefix=X b=0 m=1 w=1e-6 l=15e-6}
+C {lab_pin.sym} 3500 610 0 1 {name=l211 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 3500 670 0 1 {name=l212 sig_type=std_logic lab=VBR}
+T {4 kOhm, about RO/8 less the replica's higher beta: VBR lies within a few mV of VB2B's final value} 3580 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3500 800 0 0 {name=REV model=rppd body=GND spiceprefix=X b=0 m=1 w=8e-6 l=15e-6}
+C {lab_pin.sym} 3500 770 0 1 {name=l213 sig_type=std_logic lab=VER}
+C {lab_pin.sym} 3500 830 0 1 {name=l214 sig_type=std_logic lab=SR}
+T {500 Ohm, about 3 mA in the replica} 3580 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 960 0 0 {name=MNEV model=sg13_hv_nmos spiceprefix=X w=80e-6 l=0.45e-6 ng=8 m=1}
+C {lab_pin.sym} 3520 930 0 1 {name=l215 sig_type=std_logic lab=SR}
+C {lab_pin.sym} 3480 960 0 0 {name=l216 sig_type=std_logic lab=EN2}
+C {lab_pin.sym} 3520 990 0 1 {name=l217 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 3520 960 0 1 {name=l218 sig_type=std_logic lab=GND}
+T {replica on from PD falling until 12 to 16 ns after FC, well after MSB has opened} 3580 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 1120 0 0 {name=MNI7 model=sg13_hv_nmos spiceprefix=X w=1e-6 l=0.45e-6 ng=1 m=1}
+C {lab_pin.sym} 3520 1090 0 1 {name=l219 sig_type=std_logic lab=EN2}
+C {lab_pin.sym} 3480 1120 0 0 {name=l220 sig_type=std_logic lab=RAMP4}
+C {lab_pin.sym} 3520 1150 0 1 {name=l221 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 3520 1120 0 1 {name=l222 sig_type=std_logic lab=GND}
+T {EN2 is RAMP4 inverted} 3580 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 1280 0 0 {name=MPI7 model=sg13_hv_pmos spiceprefix=X w=2e-6 l=0.45e-6 ng=1 m=1}
+C {lab_pin.sym} 3520 1250 0 1 {name=l223 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 3480 1280 0 0 {name=l224 sig_type=std_logic lab=RAMP4}
+C {lab_pin.sym} 3520 1310 0 1 {name=l225 sig_type=std_logic lab=EN2}
+C {lab_pin.sym} 3520 1280 0 1 {name=l226 sig_type=std_logic lab=VCC}
+T {twice the NMOS width, threshold near VCC/2} 3580 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 1440 0 0 {name=MSB model=sg13_hv_pmos spiceprefix=X w=4e-6 l=0.45e-6 ng=1 m=1}
+C {lab_pin.sym} 3520 1410 0 1 {name=l227 sig_type=std_logic lab=VBR}
+C {lab_pin.sym} 3480 1440 0 0 {name=l228 sig_type=std_logic lab=RAMP3}
+C {lab_pin.sym} 3520 1470 0 1 {name=l229 sig_type=std_logic lab=VB2B}
+C {lab_pin.sym} 3520 1440 0 1 {name=l230 sig_type=std_logic lab=VCC}
+T {joins VBR to VB2B, about 1 kOhm, so VB2B follows VBR back from the boost within a few ns} 3580 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 1600 0 0 {name=MNRP3 model=sg13_hv_nmos spiceprefix=X w=2e-6 l=0.45e-6 ng=1 m=1}
+C {lab_pin.sym} 3520 1570 0 1 {name=l231 sig_type=std_logic lab=RAMP3}
+C {lab_pin.sym} 3480 1600 0 0 {name=l232 sig_type=std_logic lab=FCD}
+C {lab_pin.sym} 3520 1630 0 1 {name=l233 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 3520 1600 0 1 {name=l234 sig_type=std_logic lab=GND}
+T {closes MSB within 1 ns of PD falling} 3580 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3500 1760 0 0 {name=RRP3 model=rppd body=GND spiceprefix=X b=0 m=1 w=0.5e-6 l=35e-6}
+C {lab_pin.sym} 3500 1730 0 1 {name=l235 sig_type=std_logic lab=FCE}
+C {lab_pin.sym} 3500 1790 0 1 {name=l236 sig_type=std_logic lab=RAMP3}
+T {18 kOhm with CRP3: MSB opens about 7 ns after FC, 3 ns after the boost, once VB2B has mostly followed VBR down} 3580 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 1920 0 0 {name=CRP3 model=cap_cmim spiceprefix=X m=1 w=14e-6 l=14e-6}
+C {lab_pin.sym} 3500 1890 0 1 {name=l237 sig_type=std_logic lab=RAMP3}
+C {lab_pin.sym} 3500 1950 0 1 {name=l238 sig_type=std_logic lab=GND}
+T {0.3 pF} 3580 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 2080 0 0 {name=MNRP4 model=sg13_hv_nmos spiceprefix=X w=2e-6 l=0.45e-6 ng=1 m=1}
+C {lab_pin.sym} 3520 2050 0 1 {name=l239 sig_type=std_logic lab=RAMP4}
+C {lab_pin.sym} 3480 2080 0 0 {name=l240 sig_type=std_logic lab=FCD}
+C {lab_pin.sym} 3520 2110 0 1 {name=l241 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 3520 2080 0 1 {name=l242 sig_type=std_logic lab=GND}
+T {turns the replica on within 1 ns of PD falling} 3580 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3500 2240 0 0 {name=RRP4 model=rppd body=GND spiceprefix=X b=0 m=1 w=0.5e-6 l=84e-6}
+C {lab_pin.sym} 3500 2210 0 1 {name=l243 sig_type=std_logic lab=FCE}
+C {lab_pin.sym} 3500 2270 0 1 {name=l244 sig_type=std_logic lab=RAMP4}
+T {43 kOhm with CRP4: RAMP4 crosses mid-rail 12 to 16 ns after FC} 3580 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 2400 0 0 {name=CRP4 model=cap_cmim spiceprefix=X m=1 w=14e-6 l=14e-6}
+C {lab_pin.sym} 3500 2370 0 1 {name=l245 sig_type=std_logic lab=RAMP4}
+C {lab_pin.sym} 3500 2430 0 1 {name=l246 sig_type=std_logic lab=GND}
+T {0.3 pF} 3580 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 2560 0 0 {name=MNI10 model=sg13_hv_nmos spiceprefix=X w=2e-6 l=0.45e-6 ng=1 m=1}
+C {lab_pin.sym} 3520 2530 0 1 {name=l247 sig_type=std_logic lab=FCD}
+C {lab_pin.sym} 3480 2560 0 0 {name=l248 sig_type=std_logic lab=FCB}
+C {lab_pin.sym} 3520 2590 0 1 {name=l249 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 3520 2560 0 1 {name=l250 sig_type=std_logic lab=GND}
+T {FCD is FC buffered, so the ramps below leave FC and FCB as they were} 3580 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 2720 0 0 {name=MPI10 model=sg13_hv_pmos spiceprefix=X w=4e-6 l=0.45e-6 ng=1 m=1}
+C {lab_pin.sym} 3520 2690 0 1 {name=l251 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 3480 2720 0 0 {name=l252 sig_type=std_logic lab=FCB}
+C {lab_pin.sym} 3520 2750 0 1 {name=l253 sig_type=std_logic lab=FCD}
+C {lab_pin.sym} 3520 2720 0 1 {name=l254 sig_type=std_logic lab=VCC}
+T {twice the NMOS width} 3580 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 2880 0 0 {name=MPR3B model=sg13_hv_pmos spiceprefix=X w=2e-6 l=0.45e-6 ng=1 m=1}
+C {lab_pin.sym} 3520 2850 0 1 {name=l255 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 3480 2880 0 0 {name=l256 sig_type=std_logic lab=FCE}
+C {lab_pin.sym} 3520 2910 0 1 {name=l257 sig_type=std_logic lab=RAMP3B}
+C {lab_pin.sym} 3520 2880 0 1 {name=l258 sig_type=std_logic lab=VCC}
+T {sets RAMP3B to VCC while FC is high} 3580 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3500 3040 0 0 {name=RRP3B model=rppd body=GND spiceprefix=X b=0 m=1 w=0.5e-6 l=35e-6}
+C {lab_pin.sym} 3500 3010 0 1 {name=l259 sig_type=std_logic lab=FCD}
+C {lab_pin.sym} 3500 3070 0 1 {name=l260 sig_type=std_logic lab=RAMP3B}
+T {as RRP3, so RAMP3B falls as RAMP3 rises} 3580 3020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 3200 0 0 {name=CRP3B model=cap_cmim spiceprefix=X m=1 w=14e-6 l=14e-6}
+C {lab_pin.sym} 3500 3170 0 1 {name=l261 sig_type=std_logic lab=RAMP3B}
+C {lab_pin.sym} 3500 3230 0 1 {name=l262 sig_type=std_logic lab=GND}
+T {as CRP3} 3580 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 3360 0 0 {name=MNDB model=sg13_hv_nmos spiceprefix=X w=2.4e-6 l=0.45e-6 ng=1 m=1}
+C {lab_pin.sym} 3520 3330 0 1 {name=l263 sig_type=std_logic lab=VB2B}
+C {lab_pin.sym} 3480 3360 0 0 {name=l264 sig_type=std_logic lab=RAMP3B}
+C {lab_pin.sym} 3520 3390 0 1 {name=l265 sig_type=std_logic lab=VB2B}
+C {lab_pin.sym} 3520 3360 0 1 {name=l266 sig_type=std_logic lab=GND}
+T {dummy, never conducts at VB2B's level; its overlap charge cancels that of MSB's gate on VB2B's 0.2 pF} 3580 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 3520 0 0 {name=MNI11 model=sg13_hv_nmos spiceprefix=X w=4e-6 l=0.45e-6 ng=1 m=1}
+C {lab_pin.sym} 3520 3490 0 1 {name=l267 sig_type=std_logic lab=FCE}
+C {lab_pin.sym} 3480 3520 0 0 {name=l268 sig_type=std_logic lab=FCD}
+C {lab_pin.sym} 3520 3550 0 1 {name=l269 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 3520 3520 0 1 {name=l270 sig_type=std_logic lab=GND}
+T {FCE is FCB buffered, for the ramp resistors} 3580 3500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 3680 0 0 {name=MPI11 model=sg13_hv_pmos spiceprefix=X w=8e-6 l=0.45e-6 ng=1 m=1}
+C {lab_pin.sym} 3520 3650 0 1 {name=l271 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 3480 3680 0 0 {name=l272 sig_type=std_logic lab=FCD}
+C {lab_pin.sym} 3520 3710 0 1 {name=l273 sig_type=std_logic lab=FCE}
+C {lab_pin.sym} 3520 3680 0 1 {name=l274 sig_type=std_logic lab=VCC}
+T {twice the NMOS width} 3580 3660 0 0 0.2 0.2 {}

@@ -7,9 +7,9 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 -60 190 60 190 {}
-L 4 -60 -10 -60 190 {}
-L 4 60 -10 60 190 {}
+L 4 -60 230 60 230 {}
+L 4 -60 -10 -60 230 {}
+L 4 60 -10 60 230 {}
 T {@symname} -50 -30 0 0 0.25 0.25 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=PDIN dir=inout}
 L 7 -80 10 -60 10 {}
@@ -32,9 +32,15 @@ T {TAP} -55 104 0 0 0.15 0.15 {}
 B 5 -82.5 127.5 -77.5 132.5 {name=SENSE dir=inout}
 L 7 -80 130 -60 130 {}
 T {SENSE} -55 124 0 0 0.15 0.15 {}
-B 5 -82.5 147.5 -77.5 152.5 {name=VCC dir=inout}
+B 5 -82.5 147.5 -77.5 152.5 {name=VREF dir=inout}
 L 7 -80 150 -60 150 {}
-T {VCC} -55 144 0 0 0.15 0.15 {}
-B 5 -82.5 167.5 -77.5 172.5 {name=GND dir=inout}
+T {VREF} -55 144 0 0 0.15 0.15 {}
+B 5 -82.5 167.5 -77.5 172.5 {name=VB2B dir=inout}
 L 7 -80 170 -60 170 {}
-T {GND} -55 164 0 0 0.15 0.15 {}
+T {VB2B} -55 164 0 0 0.15 0.15 {}
+B 5 -82.5 187.5 -77.5 192.5 {name=VCC dir=inout}
+L 7 -80 190 -60 190 {}
+T {VCC} -55 184 0 0 0.15 0.15 {}
+B 5 -82.5 207.5 -77.5 212.5 {name=GND dir=inout}
+L 7 -80 210 -60 210 {}
+T {GND} -55 204 0 0 0.15 0.15 {}

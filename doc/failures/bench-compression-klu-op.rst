@@ -23,6 +23,7 @@ Fix
 
 The testbench uses the default sparse solver, as the other testbenches
 do. In the sign-off run of commit be7c7e3 that gave -8.63 dBm at tt, but
-at slow_cold the transient then stopped on a too-small timestep at 17 ns
-in one of Q3's instances, where KLU had run. The row stands on the
-pending list until one setting runs every corner.
+at slow_cold code 16's transient then stopped on a too-small timestep at
+17 ns in one of Q1's instances, where KLU had run. The design failure note
+"Compression testbench: code 16 stopped on a too-small timestep at
+slow_cold" gives the cause and the step control that runs every corner.

@@ -1,0 +1,91 @@
+# ----------------------------------------------------------------------------
+# test_mismatch_terms.py    device-group mismatch split
+# ----------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from illstep import mismatch_terms as terms
+
+
+def log(values):
+    return "\n".join(f"term code {code} {name} {value}" for (code, name), value in values.items())
+
+
+NOMINAL = {(0, "gain_db"): 10.0, (16, "gain_db"): 2.0, (31, "gain_db"): -5.5,
+           (0, "dv_mv"): -137.0, (16, "dv_mv"): 9.5, (31, "dv_mv"): 48.0}
+
+
+# ----------------------------------------------------------------------------
+# Muting
+# ----------------------------------------------------------------------------
+
+def test_mute_switches_off_only_rejected_kit_devices():
+    text = "\n".join([
+        "XQ2[0] C2 B2 E2 GND npn13G2 Nx=1",
+        "XQ3[0] C3 B3 E3 GND npn13G2 Nx=1",
+        "X1 a n1 gnd rppd_unit",
+        "XR3 B3 VB3 GND rppd w=2e-6 l=7.45e-6 m=1 b=0",
+    ])
+    lines = terms.mute(text, lambda name: name.startswith("XQ3")).splitlines()
+    assert lines[0].endswith("mm_ok=0")
+    assert "mm_ok" not in lines[1]
+    assert "mm_ok" not in lines[2]
+    assert lines[3].endswith("mm_ok=0")
+
+
+def test_groups_pick_their_instances():
+    keep = terms.keeper(["pair"], "illstep_core")
+    assert keep("XQ2[5]") and keep("XR3")
+    assert not keep("XQ1[0]") and not keep("XCX")
+    assert not terms.keeper(["pair"], "illstep_dac")("XQ3F[0]")
+
+
+def test_unknown_group_fails():
+    with pytest.raises(ValueError, match="unknown device groups"):
+        terms.deck(1, ["nokit_group"])
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def test_departures_known_answer():
+    run = dict(NOMINAL)
+    run[(16, "gain_db")] = 2.3
+    run[(31, "gain_db")] = -5.0
+    run[(31, "dv_mv")] = 47.5
+    found = terms.departures(run, NOMINAL)
+    assert found["e16_db"] == pytest.approx(0.3)
+    assert found["e31_db"] == pytest.approx(0.5)
+    assert found["ref_db"] == pytest.approx(0.0)
+    assert found["dv31_mv"] == pytest.approx(-0.5)
+
+
+def test_reference_shift_cancels_in_relative_errors():
+    run = {key: value + (0.4 if key[1] == "gain_db" else 0.0) for key, value in NOMINAL.items()}
+    found = terms.departures(run, NOMINAL)
+    assert found["ref_db"] == pytest.approx(0.4)
+    assert found["e16_db"] == pytest.approx(0.0)
+    assert found["e31_db"] == pytest.approx(0.0)
+
+
+def test_rms_known_answer():
+    assert terms.rms([3.0, -4.0]) == pytest.approx(math.sqrt(12.5))
+    with pytest.raises(ValueError):
+        terms.rms([])
+
+
+def test_parse_reads_every_code():
+    assert terms.parse(log(NOMINAL)) == NOMINAL
+
+
+def test_parse_fails_on_missing_or_garbled_lines():
+    values = dict(NOMINAL)
+    del values[(31, "dv_mv")]
+    with pytest.raises(ValueError, match="dv_mv for code 31"):
+        terms.parse(log(values))
+    garbled = log(NOMINAL).replace("term code 16 gain_db 2.0", "term code 16 gain_db nan?")
+    with pytest.raises(ValueError, match="gain_db for code 16"):
+        terms.parse(garbled)
