@@ -292,9 +292,13 @@ value.
   which falls as RAMP3 rises, and cancels it (design failure note
   "Wake-up: the VB2B hold switch released charge onto VB2B").
 - MNEV switches the replica's 3 mA on from PD falling until RAMP4
-  (43 kOhm and 0.3 pF) crosses mid-rail, 12 to 16 ns after FC and some
-  6 ns after MSB has opened. The replica's base current lowers VREF by about
-  0.7 mV while it flows, and TAP follows a step of VREF at once while
+  (43 kOhm and 0.3 pF) crosses mid-rail, 12 to 16 ns after FC. That is
+  1.0 to 2.1 ns before RAMP3 reaches 90 % of its final level, where the
+  testbench ends the hold, but MSB's conductance is then already small,
+  and VBR's jump of 15 to 33 mV at the turn-off leaves no step on VB2B at
+  any of the three corners, slow_hot or fast_cold (design review, section
+  5). The replica's base current lowers VREF by 0.7 mV at tt and 1.7 mV at
+  slow_hot while it flows, and TAP follows a step of VREF at once while
   VB2B follows it through RO, so the turn-off is placed well before the
   settling time (design failure note "Wake-up: the replica's turn-off
   stepped VREF").
@@ -507,8 +511,10 @@ boost was added, so no mismatch figure exists.
 7. Open items
 -------------
 
-The wake path's open findings are those of the design review's section 4
-(W1 to W8), and each stands in signoff/pending. In short:
+The wake path's open findings are those of the design review's sections 4
+and 5, and each stands in signoff/pending. W4 (VB2's and the string's
+tails over the corners) was closed by the boost and the VB2B hold. In
+short:
 
 - The hold buffer's offset is not trimmed. About 2.6 mV at 1 sigma (hand
   estimate) reaches dV at code 31 while MSW conducts, and beyond about
@@ -522,7 +528,11 @@ The wake path's open findings are those of the design review's section 4
   3.06 mV before (plain decks without the tone, ``cd build/wake2/q &&
   ngspice -b tt8v13.sp``, ``tt16v13.sp``, ``tt8base.sp`` and
   ``tt16base.sp``, finals from the matching ``_fin.sp`` decks), so code 8
-  is still about 0.27 dB off there.
+  is still about 0.27 dB off there. At slow_cold code 8 is 2.81 mV (about
+  0.33 dB) low 50 ns after release and within 0.2 dB only from about
+  68 ns, and code 16 from about 71 ns (design review, section 5, V1). The
+  error is in the string and its tap trees, which the boost of VREF does
+  not reach.
 - VB2B leaves its hold while it still follows VBR back from the boost,
   up to 15 mV above its held course at tt (section 6). MSB's ramp needs a
   delayed edge of its own, buffered from RAMP2, so that MSB is fully on

@@ -387,3 +387,68 @@ path was built before this review, so its findings are open items.
      - minor
      - Brought up to date.
      - none
+
+5. Review of the VREF boost and the VB2B hold
+=============================================
+
+The boost of VREF and the hold of VB2B (section 4.3 of "Illstep bias and
+wake-up cells") were given with the requirements to a reviewer who had no
+part in them, after they were built. The reviewer worked the cases below
+from the netlists and plain decks of the wakeup testbench without the
+tone, counting a code as settled once dV stays within 0.8 mV of its final
+value, which reads 2 to 3.5 ns earlier than the testbench at code 31.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Middle codes at slow_cold from the discharged start. Code 8 is
+       2.81 mV (about 0.33 dB) low 50 ns after PD release and within
+       0.2 dB only from about 68 ns; code 16 is 1.21 mV (0.23 dB) low at
+       50 ns and within 0.2 dB from about 71 ns. Code 24 settles. At
+       50 ns VREF and VB2B are within 0.33 mV and TAP is 3.14 mV low,
+       because every tap of the string lags. This is W2 at the cold
+       corner.
+     - serious
+     - Open. A lower impedance from the string to TAP, or the string at
+       the full IPTAT current with half the resistance. Until then the
+       datasheet must give a longer wake-up for the middle codes.
+     - wakeup over codes 8 and 16, not built
+   * - V2
+     - The replica's enable crosses mid-rail 1.0 to 2.1 ns before RAMP3
+       reaches 90 % of its final level, not 6 ns after MSB opens as the
+       cell's description said, and its base current lowers VREF by
+       1.7 mV at slow_hot, not 0.7 mV. VB2B showed no step at any
+       corner or crossing.
+     - minor
+     - The description was corrected.
+     - none
+
+The reviewer found no fault in these cases:
+
+- The release of VB2B and VREF at code 31 against their final values, at
+  the three corners, slow_hot and fast_cold. At the hold's end VB2B is
+  within 1.4 mV and VREF within 1.3 mV, and RO's tail is about 3.2 ns.
+- Code 31 at the crossings, 36.6 ns at slow_hot, 28.8 ns at fast_cold,
+  34.4 ns with the hbt card at wcs and 30.1 ns at bcs.
+- A wake after 50 ns and after 200 ns of power-down from the active
+  state, code 31, at tt and slow_cold, within 0.5 ns of the discharged
+  start.
+- The replica's mismatch against the VB2 follower and RO, about 0.5 mV
+  at 1 sigma on dV at code 31 (hand estimate), gone within about 10 ns
+  of the release.
+- MPVB's gate edge, with no node of the change above VCC and at most
+  14.7 mA of supply current during the wake-up.
+- The reverse VBE of the replica in power-down (1.00 V at most against
+  1.6 V), the new devices' leakage at fast_hot (under 0.01 uA), and their
+  loading of VREF and VB2B in the active state (under 0.3 uV).
+
+Not covered by the review: tone runs of the middle codes, PD pulses
+between 6 and 50 ns, a short power-down at fast_hot, a whole-macro
+power-down transient at fast_hot, and any mismatch simulation.

@@ -102,8 +102,9 @@ IPTAT mirror, 16:8                  0.20 mV
 total (rms)                         0.70 mV
 ==================================  ==========
 
-The ten mismatch seeds show about twice this spread (section 8), so the
-budget misses a term.
+The ten mismatch seeds show about twice this spread (section 8), because
+the budget leaves out the terms that move the law without moving dV. The
+split measured by device group is given in section 9.
 
 The string's parallel groups are single rppd instances with m units. The
 kit's r3_cmc model scales an instance's mismatch by 1/sqrt(m), so such a

@@ -105,6 +105,7 @@ CI runs `.ci/run`, which installs what the project uses and calls `make check`. 
 | `make corners` | sparam, noise and all 32 codes' compression at slow_cold and fast_hot, and the ten mismatch seeds, recorded in runs/corners.txt |
 | `make crossed` | the shortest testbench of each block at slow_hot, fast_cold and the hbt card at wcs and at bcs, recorded in runs/crossed.txt |
 | `make wakeup` | the wake-up at every corner, recorded in runs/wakeup.txt |
+| `make mismatch_terms` | the gain law's mismatch at tt with one device group drawing its mismatch at a time, eight seeds each, recorded in runs/mismatch_terms.txt |
 
 ## 5. Files
 
@@ -116,7 +117,7 @@ The repository is laid out as follows.
 | spice | the macro, the lumped inductor model and the emitter-trace inductance (generated) |
 | layout | the core's Magic script |
 | benches | ngspice testbenches and their post scripts |
-| illstep | Python package: measurement, corners, results, the steering grading, trace inductance, parallel runs and sweeps |
+| illstep | Python package: measurement, corners, results, the steering grading, trace inductance, parallel runs, sweeps and the mismatch split |
 | tests | pytest, with tests/cases for the project's own inputs and tests/faults for planted faults |
 | signoff | the configuration, the copy of the locked limits and the pending list |
 | doc | design notes, the design review, design failures |
