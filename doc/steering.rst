@@ -248,3 +248,61 @@ about twice the budget of section 3 and a term is missing from it
 (design failure note "Steering: amplitude error across mismatch seeds,
 corrected law"). The crossed corners have not been recorded for this
 netlist.
+
+9. Mismatch by device group
+---------------------------
+
+The kit draws an npn13G2 instance's area with 10 % at 1 sigma whatever
+its size, an rppd instance's sheet, width and length, and a MOSFET's
+threshold and dimensions. ``python -m illstep.mismatch_terms`` (the
+``make mismatch_terms`` target) switches the draw off (mm_ok=0) on every
+device but one group, runs the whole macro at tt on the schematic core
+for eight seeds, and gives the rms over the seeds of five departures from
+the nominal circuit: the 12 GHz gain of codes 16 and 31 relative to code
+0 (e16, e31), the reference gain, and dV at codes 16 and 31. Because a
+device without its draw takes no random number, the draws of the others
+move along, so each group's seeds are samples of that group alone. A
+muted rppd sits at the mean of the kit's draws, which is one sigma of
+sheet resistance above the nominal card, so every ratio of resistors is
+kept.
+
+The table below gives the groups that move the law, from the run of that
+command with eight seeds on the netlists of commit a0c735e. Every other
+group (the core's capacitors, the cascode-base cell but for the VB2
+follower, QB, the DAC's switches, the wake cell and the macro's
+passives) stays below 0.025 dB.
+
+================================  ========  ========  =========  =========
+Group                             e16       e31       Reference  dV31
+================================  ========  ========  =========  =========
+bias replica QR, one instance     0.063 dB  0.254 dB  0.132 dB   0.08 mV
+pair Q2, Q3 with R2, R3           0.052 dB  0.098 dB  0.039 dB   0.00 mV
+testbench IREF and IPTAT          0.079 dB  0.069 dB  0.011 dB   0.32 mV
+string                            0.041 dB  0.070 dB  0.003 dB   0.30 mV
+IPTAT mirror                      0.075 dB  0.065 dB  0.008 dB   0.31 mV
+input transistor Q1               0.016 dB  0.063 dB  0.078 dB   0.02 mV
+follower sinks MN2, MN3           0.038 dB  0.061 dB  0.008 dB   0.28 mV
+VB3 follower                      0.030 dB  0.050 dB  0.001 dB   0.21 mV
+VB2 follower                      0.029 dB  0.049 dB  0.001 dB   0.21 mV
+rest of the bias cell             0.006 dB  0.023 dB  0.013 dB   0.01 mV
+================================  ========  ========  =========  =========
+
+The sum of squares gives 0.32 dB at 1 sigma for code 31's error, and the
+bias replica QR alone gives 64 % of its variance. QR is one npn13G2
+instance that sets Q1's 7 mA through the 1:8 replica mirror, so its
+10 % area draw moves Q1's current by about 1.5 % at 1 sigma (0.13 dB of
+reference gain). The deep codes follow Q1's current at about twice the
+reference gain's shift, although dV does not move. The pair's split at
+12 GHz is set by each side's emitter impedance, VT/I plus terms that do
+not scale with current (the base feed seen through beta at 12 GHz and the
+emitter traces), so a change of the tail current moves the split of the
+deep codes. The hand budget of section 3 counts only dV and leaves this
+term out. The pair itself and Q1's own area draws move the law in the
+same way, without moving dV.
+
+QR's share falls with the square root of the replica's instance count at
+Q1's current density. Four replicas would halve it, for 2.6 mA more
+supply current (6.6 mW), against 2.4 mW left under the active-power row
+at tt. Running Q1 and QR at half the density (16 and 2 instances) would
+halve its variance at the same current, at the cost of Q1's capacitance and fT and
+a new input match. Neither is built.

@@ -14,22 +14,32 @@ second recorded attempt at the row.
 Cause
 -----
 
-Each sample's dV error over the 32 codes is, to within 0.05 to 0.17 mV
-rms, an offset plus a slope in dV. Over the ten samples the offset at
-dV = 0 spans -2.19 to +3.09 mV and the slope -3.07 to +0.73 %. The offset
-is about twice the 0.70 mV at 1 sigma that the budget of "Steering DAC
-and cascode-base bias", section 3, expects from the pair, the followers,
-R3, the string top and the mirror, so a term is missing from the budget.
-The sink currents of the two followers come from separate NMOS units of
-the bias mirror, and their ratio sets VT·ln(N) directly. The slope is the
-string current's error, which the IPTAT mirror and the testbench's own
-IPTAT resistors (three rppd units) set. Neither has been confirmed by a
-run that varies one term at a time.
+Each sample's error over the 32 codes reads, to within 0.05 to 0.17 mV
+rms, as an offset plus a slope in equivalent dV. Over the ten samples the
+offset at dV = 0 spans -2.19 to +3.09 mV and the slope -3.07 to +0.73 %,
+about twice the 0.70 mV at 1 sigma of the hand budget in "Steering DAC
+and cascode-base bias", section 3.
+
+A run with one device group drawing its mismatch at a time
+(``python -m illstep.mismatch_terms`` with eight seeds a group, on the
+netlists of commit a0c735e; section 9 of the same document) found the
+missing term. The bias replica QR, a single npn13G2 instance that sets
+Q1's 7 mA through the 1:8 mirror, gives 0.254 dB rms on code 31's gain
+relative to code 0 and 0.132 dB on the reference gain, while dV moves by
+only 0.08 mV. The deep codes follow Q1's current, because the pair's split
+at 12 GHz holds terms that do not scale with current beside VT/I. QR
+carries 64 % of the variance of code 31's error (0.32 dB at 1 sigma in
+all). The pair (0.098 dB), the testbench's reference resistors, the
+string, the IPTAT mirror, Q1's own area, the follower sinks (each 0.06
+to 0.08 dB) and the two followers (0.05 dB each) make up the rest.
 
 Fix
 ---
 
-Not made yet. A run per mismatch term (pair, followers, follower sinks,
-mirror, IPTAT source) is needed first, then larger sinks or a common
-sink for both followers, and a larger IPTAT mirror. The row stays on the
-pending list with its figures.
+Not made in this attempt. QR's share falls with the square root of the
+replica's instance count at Q1's current density, so halving it takes
+four replicas and 6.6 mW, more than the 2.4 mW left under the active-power
+row at tt, or Q1 and QR at half the density with a new input match. The
+sinks, the mirror and the string each gave less than a fifth of the
+variance, so resizing them alone cannot bring the worst of ten seeds
+within the row. The row stays on the pending list with its figures.
