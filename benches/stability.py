@@ -10,9 +10,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from illstep import measure, sweeps  # noqa: E402
+from illstep import measure, parallel, sweeps  # noqa: E402
 
 STATES = 32
+PARTS = 4
+
+# Operating-point paths tried in turn on a code whose run fails, as in the
+# sparam testbench
+OPTIONS = ("", ".options noopiter")
 
 
 def fail(message):
@@ -21,6 +26,28 @@ def fail(message):
 
 
 run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+# ----------------------------------------------------------------------------
+# Run the deck over the codes in parallel parts
+# ----------------------------------------------------------------------------
+
+# Every code in its own ngspice process of one thread, four at a time,
+# because the whole macro's operating point dominates each code's run
+if "--run" in sys.argv:
+    try:
+        decks = [parallel.macro_deck(Path("benches/stability.sp").read_text(), [code],
+                                     os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.getcwd())
+                 for code in range(STATES)]
+    except (KeyError, ValueError) as error:
+        fail(f"cannot build the decks: {error}")
+    results = parallel.run(decks, run_dir, [r"stability_\d+"], PARTS, options=OPTIONS)
+    failed = [str(folder) for folder, code, _ in results if code]
+    if failed:
+        fail(f"ngspice failed in {', '.join(failed)}")
+
+# ----------------------------------------------------------------------------
+# Read every code
+# ----------------------------------------------------------------------------
 
 freq = None
 matrices = []
