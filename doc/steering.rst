@@ -246,8 +246,12 @@ miss the row. Each seed's dV error over the codes is an offset (-2.19 to
 +3.09 mV at dV = 0) plus a slope (-3.07 to +0.73 %), so the spread is
 about twice the budget of section 3 and a term is missing from it
 (design failure note "Steering: amplitude error across mismatch seeds,
-corrected law"). The crossed corners have not been recorded for this
-netlist.
+corrected law"), and section 9 gives the split by device group.
+
+At the crossings, ``make crossed`` on commit 27e1e53 (runs/crossed.txt)
+gives 0.342 dB with the hbt card at wcs alone and 0.281 dB at bcs alone,
+with 31 good steps at both. Its sparam runs at slow_hot and fast_cold hit
+their time-outs on the loaded machine and gave no figure there.
 
 9. Mismatch by device group
 ---------------------------
