@@ -32,3 +32,8 @@ figure. VB2B and the string need a fast charge aimed at their final
 values together, or a string at the full IPTAT current with half the
 resistance (a new grading), as findings W1 to W4 of the design review
 also ask.
+
+The boost of VREF and the hold of VB2B that followed ("Illstep bias and
+wake-up cells", section 4.3) charge the string and VB2B from the same
+edge, and the sign-off run of commit 27e1e53 gives 34.37 ns at tt,
+37.91 ns at slow_cold and 32.28 ns at fast_hot.

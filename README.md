@@ -20,7 +20,7 @@ The block diagram shows the five leaf cells and the macro's pins.
    IREF ---> [ illstep_bias ]  BQ1, follower and replica sinks
    IPTAT --> [ illstep_dac  ]  string, beta replica, tap trees on G[4:0], VB3 follower
              [ illstep_cbias]  VREF, VB2 follower, VC3
-   PD -----> [ illstep_wake ]  PD buffers, fast charge of BQ1 and TAP
+   PD -----> [ illstep_wake ]  PD buffers, fast charge of BQ1, TAP, VREF and VB2B
 ```
 
 ## 2. Pins
@@ -40,26 +40,26 @@ The macro's pins are listed in the following table.
 
 ## 3. Results
 
-Every figure below comes from `make check` in `.ci/run` on a clean clone of commit 445a495 with an empty HOME (run "sign-off 445a495", 2026-12-20). The core (illstep_core) is drawn and extracted with capacitance only, and every whole-macro S-parameter row ("configured" below) simulates it extracted; the other rows use the schematic netlists of all five cells. The model is not built. The first table gives each row at the typical corner (for the mismatch rows, the worst of the ten seeds at tt), written by `python -m illstep.results` from that run's spec/values.csv.
+Every figure below comes from `make check` in `.ci/run` on a clean clone of commit 27e1e53 with an empty HOME (run "sign-off 27e1e53", 2026-12-21). The core (illstep_core) is drawn and extracted with capacitance only. Every testbench that runs as its own command (sparam, compression, wakeup and stability, "configured" below) simulates the core extracted and the other four cells from their schematic netlists; the deck testbenches (noise, supply, bias_loop) use the schematic netlists of all five cells. The model is not built. The first table gives each row at the typical corner (for the mismatch rows, the worst of the ten seeds at tt), written by `python -m illstep.results` from that run's spec/values.csv.
 
 | Row | Limit | Figure | Unit | Source | Run |
 |---|---|---|---|---|---|
-| ref_gain | at least 8 | 9.469 | dB | configured | sign-off 445a495 |
-| rms_phase_error | at most 5 | 3.656 | deg | configured | sign-off 445a495 |
-| rms_amplitude_error | at most 0.4 | 0.188 | dB | configured | sign-off 445a495 |
-| noise_figure | at most 5 | 3.15 | dB | schematic | sign-off 445a495 |
-| input_p1db | at least -15 | not measured | dBm |  | sign-off 445a495 |
-| wakeup_time | at most 50 | 35.86 | ns | schematic | sign-off 445a495 |
-| active_power | at most 30 | 27.59 | mW | schematic | sign-off 445a495 |
-| input_return_loss (stretch) | at most -10 | -10.92 | dB | configured | sign-off 445a495 |
-| pd_current (stretch) | at most 5 | 0.03513 | uA | schematic | sign-off 445a495 |
-| function_typical | at least 31 | 31 | steps | configured | sign-off 445a495 |
-| function | at least 31 | 31 | steps | configured | sign-off 445a495 |
-| stability | at least 1 | 1.043 |  | schematic | sign-off 445a495 |
-| bias_loop | at most 20 | 0.04998 | % | schematic | sign-off 445a495 |
-| model_agreement | at most 1.5 | not measured | deg |  | sign-off 445a495 |
-| rms_phase_error_mismatch | at most 5 | 4.045 | deg | configured | sign-off 445a495 |
-| rms_amplitude_error_mismatch | at most 0.4 | 0.634 | dB | configured | sign-off 445a495 |
+| ref_gain | at least 8 | 9.469 | dB | configured | sign-off 27e1e53 |
+| rms_phase_error | at most 5 | 3.656 | deg | configured | sign-off 27e1e53 |
+| rms_amplitude_error | at most 0.4 | 0.188 | dB | configured | sign-off 27e1e53 |
+| noise_figure | at most 5 | 3.15 | dB | schematic | sign-off 27e1e53 |
+| input_p1db | at least -15 | -8.632 | dBm | configured | sign-off 27e1e53 |
+| wakeup_time | at most 50 | 34.37 | ns | configured | sign-off 27e1e53 |
+| active_power | at most 30 | 27.59 | mW | schematic | sign-off 27e1e53 |
+| input_return_loss (stretch) | at most -10 | -10.92 | dB | configured | sign-off 27e1e53 |
+| pd_current (stretch) | at most 5 | 0.03663 | uA | schematic | sign-off 27e1e53 |
+| function_typical | at least 31 | 31 | steps | configured | sign-off 27e1e53 |
+| function | at least 31 | 31 | steps | configured | sign-off 27e1e53 |
+| stability | at least 1 | 1.043 |  | configured | sign-off 27e1e53 |
+| bias_loop | at most 20 | 0.04976 | % | schematic | sign-off 27e1e53 |
+| model_agreement | at most 1.5 | not measured | deg |  | sign-off 27e1e53 |
+| rms_phase_error_mismatch | at most 5 | 4.045 | deg | configured | sign-off 27e1e53 |
+| rms_amplitude_error_mismatch | at most 0.4 | 0.634 | dB | configured | sign-off 27e1e53 |
 
 The second table is the run's own table (spec/table.md), with the worst figure over tt, slow_cold and fast_hot and signoff's status for each row.
 
@@ -69,22 +69,24 @@ The second table is the run's own table (spec/table.md), with the worst figure o
 | rms over the 32 states of each state's phase less the reference state's, highest over 10 to 15 GHz | at most 5 | 3.717 | deg | fast_hot | 3.564 | 3.717 | met |
 | rms over the 32 states of each state's gain less the reference gain less 0.5 dB per code, highest over 10 to 15 GHz | at most 0.4 | 0.308 | dB | slow_cold | 0.188 | 0.308 | met |
 | reference-state noise figure at 12 GHz, from .noise | at most 5 | 3.318 | dB | slow_cold | 2.91 | 3.318 | met on the schematic |
-| input power at 12 GHz where the gain first departs 1 dB from its small-signal value either way, by swept-amplitude transient, lowest of the states swept | at least -15 |  | dBm |  |  |  | not measured |
-| PD release to gain within 0.2 dB and phase within 2 deg of final under a 12 GHz tone, worst of codes 0 and 31 | at most 50 | 50.365 | ns | slow_cold | 35.862 | 50.365 | missed on the schematic |
+| input power at 12 GHz where the gain first departs 1 dB from its small-signal value either way, by swept-amplitude transient, lowest of the states swept | at least -15 | -8.999 | dBm | slow_cold | -8.999 | -8.126 | met |
+| PD release to gain within 0.2 dB and phase within 2 deg of final under a 12 GHz tone, worst of codes 0 and 31 | at most 50 | 37.909 | ns | slow_cold | 32.279 | 37.909 | met |
 | supply power while active, from a transient | at most 30 | 27.588 | mW | tt | 27.588 | 27.588 | met on the schematic |
 | S11, highest over 10 to 15 GHz and all 32 states | at most -10 | -9.432 | dB | fast_hot | -12.369 | -9.432 | missed (stretch) |
-| supply current with PD asserted, at 85 C | at most 5 | 0.037807 | uA | fast_hot temp=85 | 0.035129 | 0.037807 | met on the schematic (stretch) |
+| supply current with PD asserted, at 85 C | at most 5 | 0.041256 | uA | fast_hot temp=85 | 0.036628 | 0.041256 | met on the schematic (stretch) |
 | whole circuit on transistors: code steps at 12 GHz whose gain falls by 0.25 to 0.75 dB | at least 31 | 31 | steps | tt | 31 | 31 | met |
 | whole circuit on transistors: code steps at 12 GHz whose gain falls by 0.25 to 0.75 dB | at least 31 | 31 | steps | tt | 31 | 31 | met |
-| Edwards-Sinsky mu, lowest over 1 to 40 GHz and all 32 states | at least 1 | 1.0413 |  | fast_hot | 1.0413 | 1.0452 | met on the schematic |
-| overshoot of the input transistor's collector current after a 10% step of the reference current | at most 20 | 0.10337 | % | fast_hot | 0.017602 | 0.10337 | met on the schematic |
+| Edwards-Sinsky mu, lowest over 1 to 40 GHz and all 32 states | at least 1 | 1.0413 |  | fast_hot | 1.0413 | 1.0452 | met |
+| overshoot of the input transistor's collector current after a 10% step of the reference current | at most 20 | 0.10319 | % | fast_hot | 0.017453 | 0.10319 | met on the schematic |
 | largest difference over 10 to 15 GHz between the model's and the transistors' rms phase error | at most 1.5 |  | deg |  |  |  | not measured |
 | rms_phase_error_mismatch | at most 5 | 4.045 | deg | tt sample 5 | 3.486 | 4.045 | met |
 | rms_amplitude_error_mismatch | at most 0.4 | 0.634 | dB | tt sample 3 | 0.225 | 0.634 | missed |
 
-The rows missed in that run stand on the pending list with their figures. wakeup_time misses at slow_cold by 0.36 ns, now that the wakeup testbench starts from a fully discharged macro, and four of the ten mismatch seeds miss the amplitude row (0.634 dB worst). input_p1db has no figure at tt, because the compression testbench found no operating point for code 31 with the KLU solver. With the default solver the sign-off run of commit be7c7e3 gave -8.63 dBm at tt but stopped at slow_cold on a too-small timestep, so the row stands on the pending list; that run's other figures match the tables above. The input return loss at fast_hot (-9.43 dB) misses its stretch row. The core's own row, the deepest state's phase with the core alone (6.88 deg at tt against 5 deg), is on the pending list too.
+The macro's configuration ended SIGNOFF OPEN: every row that failed stands on the pending list. Four of the ten mismatch seeds miss the amplitude row (0.634 dB worst). By device group, the bias replica QR, one npn13G2 instance that sets Q1's current, gives most of that spread (design note "Steering DAC and cascode-base bias", section 9). model_agreement has no bench yet. The input return loss at fast_hot (-9.43 dB) misses its stretch row. The core's own configuration, with its row for the deepest state's phase with the core alone (pending), is described in doc/core.rst and doc/layout.rst.
 
-The specification check of the macro's configuration took 58 minutes and its planted fault 4 minutes on 8 cores. Other simulations shared the machine for the first 10 minutes. The core's configuration then passed DRC, LVS and extraction, but its row at fast_hot hung in a transient operating point with the reference state at -138 mV, and the run was stopped 82 minutes after it began. The row's reference is back at -120.1 mV, where it converges at every corner (design failure note "Drawn core: the deepest state's phase into 50 Ohm"). Most of the time is the sparam testbench, which solves the whole macro's operating point for each of the 32 codes at three corners and ten mismatch seeds.
+`make crossed` on the same netlists (runs/crossed.txt) met every row it measured with the hbt card at wcs alone and at bcs alone (rms amplitude error 0.342 and 0.281 dB, wake-up 37.0 and 32.7 ns), the wake-up at fast_cold (33.2 ns) and the bias loop and power-down current at all four crossings. Active power reads 31.8 mW at fast_cold, where the specification sets no limit. Four runs gave no figure: sparam at slow_hot and fast_cold and wakeup at slow_hot hit their time-outs on a machine loaded to about 13 processes, and steer_law at slow_hot ran past 30 minutes. Both stand on the pending list.
+
+`.ci/run` on that clean clone took 63 minutes (3780 s) on 8 cores. The macro's specification check took 55 minutes and its planted fault 3 minutes, and the core's configuration (DRC, LVS, extraction, its row at three corners and its planted fault) about 2 minutes. The last runs of `make crossed` shared the machine for the first 13 minutes. The sparam, compression, wakeup and stability testbenches run their codes as separate ngspice processes (four, three, two and four at a time). Alone, the wakeup testbench took 12.7 minutes at tt and compression's longest code 12.0 minutes at slow_cold, but signoff starts several testbenches at once, which loaded the 8 cores with up to about 30 processes and stretched the wakeup run at fast_hot to about 35 minutes. Their time-outs (20 to 45 minutes, signoff/illstep.toml) allow for that.
 
 ## 4. Use
 
