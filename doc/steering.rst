@@ -251,7 +251,12 @@ corrected law"), and section 9 gives the split by device group.
 At the crossings, ``make crossed`` on commit 27e1e53 (runs/crossed.txt)
 gives 0.342 dB with the hbt card at wcs alone and 0.281 dB at bcs alone,
 with 31 good steps at both. Its sparam runs at slow_hot and fast_cold hit
-their time-outs on the loaded machine and gave no figure there.
+their time-outs on the loaded machine. Run alone afterwards (``signoff sim
+build/crossed.toml sparam --corner fast_cold --samples 0``), fast_cold
+gives 0.404 dB, just over the row, with 31 good steps, while slow_hot was
+still solving code 28 after 18 minutes. fast_cold is one of the crossings
+that section 7 expects to be weakest, where temperature moves beta apart
+from the other terms, but no run has isolated the cause there.
 
 9. Mismatch by device group
 ---------------------------

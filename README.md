@@ -84,7 +84,7 @@ The second table is the run's own table (spec/table.md), with the worst figure o
 
 The macro's configuration ended SIGNOFF OPEN: every row that failed stands on the pending list. Four of the ten mismatch seeds miss the amplitude row (0.634 dB worst). By device group, the bias replica QR, one npn13G2 instance that sets Q1's current, gives most of that spread (design note "Steering DAC and cascode-base bias", section 9). model_agreement has no bench yet. The input return loss at fast_hot (-9.43 dB) misses its stretch row. The core's own configuration, with its row for the deepest state's phase with the core alone (pending), is described in doc/core.rst and doc/layout.rst.
 
-`make crossed` on the same netlists (runs/crossed.txt) met every row it measured with the hbt card at wcs alone and at bcs alone (rms amplitude error 0.342 and 0.281 dB, wake-up 37.0 and 32.7 ns), the wake-up at fast_cold (33.2 ns) and the bias loop and power-down current at all four crossings. Active power reads 31.8 mW at fast_cold, where the specification sets no limit. Four runs gave no figure: sparam at slow_hot and fast_cold and wakeup at slow_hot hit their time-outs on a machine loaded to about 13 processes, and steer_law at slow_hot ran past 30 minutes. Both stand on the pending list.
+`make crossed` on the same netlists (runs/crossed.txt) met every row it measured with the hbt card at wcs alone and at bcs alone (rms amplitude error 0.342 and 0.281 dB, wake-up 37.0 and 32.7 ns), the wake-up at fast_cold (33.2 ns) and the bias loop and power-down current at all four crossings. Active power reads 31.8 mW at fast_cold, where the specification sets no limit. Four runs gave no figure: sparam at slow_hot and fast_cold and wakeup at slow_hot hit their time-outs on a machine loaded to about 13 processes, and steer_law at slow_hot ran past 30 minutes. Run alone afterwards with `signoff sim build/crossed.toml`, wakeup at slow_hot gave 38.08 ns, and sparam at fast_cold gave an rms amplitude error of 0.404 dB against 0.4 dB, rms phase error 4.84 deg and S11 -8.07 dB, while sparam at slow_hot was still solving code 28 after 18 minutes. The fast_cold amplitude error, the fast_cold power and the runs without a figure stand on the pending list.
 
 `.ci/run` on that clean clone took 63 minutes (3780 s) on 8 cores. The macro's specification check took 55 minutes and its planted fault 3 minutes, and the core's configuration (DRC, LVS, extraction, its row at three corners and its planted fault) about 2 minutes. The last runs of `make crossed` shared the machine for the first 13 minutes. The sparam, compression, wakeup and stability testbenches run their codes as separate ngspice processes (four, three, two and four at a time). Alone, the wakeup testbench took 12.7 minutes at tt and compression's longest code 12.0 minutes at slow_cold, but signoff starts several testbenches at once, which loaded the 8 cores with up to about 30 processes and stretched the wakeup run at fast_hot to about 35 minutes. Their time-outs (20 to 45 minutes, signoff/illstep.toml) allow for that.
 
