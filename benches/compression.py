@@ -67,16 +67,6 @@ def sweep_values():
     return values
 
 
-def trouble(folder):
-    """The first line of a part's ngspice log that says why it stopped."""
-    log = folder / "run.log"
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    for pattern in ("too small", "transient stopped", "convergence", "aborted", "error"):
-        for line in text.splitlines():
-            if pattern in line.lower():
-                return line.strip()
-    return "no reason in its log"
-
 
 def run_codes(run_dir, codes):
     """Every code in its own ngspice process, WORKERS at a time."""
@@ -93,7 +83,7 @@ def run_codes(run_dir, codes):
         code = codes[int(folder.name[4:])]
         minutes = ((folder / "run.log").stat().st_mtime - (folder / "run.sp").stat().st_mtime) / 60
         if status:
-            failed.append(f"code {code} ({trouble(folder)}, see {folder / 'run.log'})")
+            failed.append(f"code {code} ({parallel.failure_reason(folder)}, see {folder / 'run.log'})")
         elif used != OPTIONS[0]:
             print(f"code {code} failed with KLU and was rerun with {ALTERNATIVE}")
         print(f"code {code} ran in {minutes:.1f} min")

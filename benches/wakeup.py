@@ -52,16 +52,6 @@ def deck_codes():
     return codes
 
 
-def trouble(folder):
-    """The first line of a code's ngspice log that says why it stopped."""
-    log = folder / "run.log"
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    for pattern in ("too small", "transient stopped", "convergence", "aborted", "error"):
-        for line in text.splitlines():
-            if pattern in line.lower():
-                return line.strip()
-    return "no reason in its log"
-
 
 def run_codes(run_dir, codes):
     """Every code in its own ngspice process, all at once."""
@@ -79,7 +69,7 @@ def run_codes(run_dir, codes):
         minutes = ((folder / "run.log").stat().st_mtime - (folder / "run.sp").stat().st_mtime) / 60
         print(f"code {code} ran in {minutes:.1f} min")
         if status:
-            failed.append(f"code {code} ({trouble(folder)}, see {folder / 'run.log'})")
+            failed.append(f"code {code} ({parallel.failure_reason(folder)}, see {folder / 'run.log'})")
     if failed:
         raise ValueError(f"ngspice failed for {', '.join(failed)}")
 

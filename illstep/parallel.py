@@ -54,6 +54,17 @@ def set_params(template, values):
     return template
 
 
+def failure_reason(folder):
+    """The first line of a part's ngspice log that says why it stopped."""
+    log = Path(folder) / "run.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    for pattern in ("too small", "transient stopped", "convergence", "aborted", "error"):
+        for line in text.splitlines():
+            if pattern in line.lower():
+                return line.strip()
+    return "no reason in its log"
+
+
 def _start(folder, text):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)

@@ -150,3 +150,9 @@ def test_set_params_without_the_line_fails():
 def test_set_params_with_two_lines_fails():
     with pytest.raises(ValueError, match="2 lines"):
         parallel.set_params(PARAMETERS + ".param hold = 2\n", {"hold": 3})
+
+
+def test_failure_reason_names_the_stop(tmp_path):
+    (tmp_path / "run.log").write_text("Circuit: x\ndoAnalyses: TRAN:  Timestep too small; time = 1.7e-08\n")
+    assert parallel.failure_reason(tmp_path).startswith("doAnalyses: TRAN:  Timestep too small")
+    assert parallel.failure_reason(tmp_path / "missing") == "no reason in its log"

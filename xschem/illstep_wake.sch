@@ -315,7 +315,7 @@ C {lab_pin.sym} 2820 770 0 1 {name=l187 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 2780 800 0 0 {name=l188 sig_type=std_logic lab=RAMPB}
 C {lab_pin.sym} 2820 830 0 1 {name=l189 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 2820 800 0 1 {name=l190 sig_type=std_logic lab=GND}
-T {dummy, never conducts at TAP's level; its overlap charge cancels that of MSW's gate} 2880 780 0 0 0.2 0.2 {}
+T {dummy, never conducts at TAP's level; its overlap charge cancels that of MSW's gate; 20 um brought the late TAP bump at slow_cold from +0.5 to +0.4 mV} 2880 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 960 0 0 {name=CVB3 model=cap_cmim spiceprefix=X m=1 w=45e-6 l=45e-6}
 C {lab_pin.sym} 2800 930 0 1 {name=l191 sig_type=std_logic lab=VB3}
 C {lab_pin.sym} 2800 990 0 1 {name=l192 sig_type=std_logic lab=GND}
@@ -361,7 +361,7 @@ C {lab_pin.sym} 3520 930 0 1 {name=l215 sig_type=std_logic lab=SR}
 C {lab_pin.sym} 3480 960 0 0 {name=l216 sig_type=std_logic lab=EN2}
 C {lab_pin.sym} 3520 990 0 1 {name=l217 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 3520 960 0 1 {name=l218 sig_type=std_logic lab=GND}
-T {replica on from PD falling until 12 to 16 ns after FC, well after MSB has opened} 3580 940 0 0 0.2 0.2 {}
+T {replica on from PD falling until 12 to 16 ns after FC, 1 to 2 ns before RAMP3 reaches 90 %, when MSB barely conducts} 3580 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3500 1120 0 0 {name=MNI7 model=sg13_hv_nmos spiceprefix=X w=1e-6 l=0.45e-6 ng=1 m=1}
 C {lab_pin.sym} 3520 1090 0 1 {name=l219 sig_type=std_logic lab=EN2}
 C {lab_pin.sym} 3480 1120 0 0 {name=l220 sig_type=std_logic lab=RAMP4}
@@ -439,7 +439,7 @@ C {lab_pin.sym} 3520 3330 0 1 {name=l263 sig_type=std_logic lab=VB2B}
 C {lab_pin.sym} 3480 3360 0 0 {name=l264 sig_type=std_logic lab=RAMP3B}
 C {lab_pin.sym} 3520 3390 0 1 {name=l265 sig_type=std_logic lab=VB2B}
 C {lab_pin.sym} 3520 3360 0 1 {name=l266 sig_type=std_logic lab=GND}
-T {dummy, never conducts at VB2B's level; its overlap charge cancels that of MSB's gate on VB2B's 0.2 pF} 3580 3340 0 0 0.2 0.2 {}
+T {dummy, never conducts at VB2B's level; its overlap charge cancels that of MSB's gate on VB2B's 0.2 pF; 2.4 um left VB2B within 0.3 mV of final from 35 ns at tt} 3580 3340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3500 3520 0 0 {name=MNI11 model=sg13_hv_nmos spiceprefix=X w=4e-6 l=0.45e-6 ng=1 m=1}
 C {lab_pin.sym} 3520 3490 0 1 {name=l267 sig_type=std_logic lab=FCE}
 C {lab_pin.sym} 3480 3520 0 0 {name=l268 sig_type=std_logic lab=FCD}
