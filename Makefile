@@ -17,7 +17,7 @@ CONFIG   := signoff/illstep.toml
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists venv layout test check typical corners crossed wakeup mismatch_terms clean
+.PHONY: all netlists venv layout test check typical corners crossed wakeup schematic mismatch_terms clean
 
 all: netlists
 
@@ -208,6 +208,20 @@ wakeup: netlists venv layout
 	@rm -rf build/wakeup && mkdir -p build/wakeup
 	$(RECORD) runs/wakeup.txt $(SWEEP) \
 	  'signoff sim $(CONFIG) wakeup --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/wakeup'
+
+# ----------------------------------------------------------------------------
+# make schematic: every bench at tt on the schematic netlists
+# ----------------------------------------------------------------------------
+
+# The figures beside the sign-off run's, where the core is extracted. Two
+# benches run at once; sparam, compression, wakeup and stability start
+# their own ngspice processes (four, three, two and four).
+SCHEMATIC := build/schematic
+
+schematic: netlists venv
+	@rm -rf $(SCHEMATIC) && mkdir -p $(SCHEMATIC)
+	$(RECORD) runs/schematic.txt $(SWEEP) \
+	  'signoff sim $(CONFIG) sparam compression wakeup stability noise supply bias_loop --schematic --corner tt --samples 0 -j 2 --out $(SCHEMATIC)'
 
 # ----------------------------------------------------------------------------
 # make mismatch_terms: the gain law's mismatch split by device group

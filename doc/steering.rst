@@ -298,16 +298,23 @@ rest of the bias cell             0.006 dB  0.023 dB  0.013 dB   0.01 mV
 
 The sum of squares gives 0.32 dB at 1 sigma for code 31's error, and the
 bias replica QR alone gives 64 % of its variance. QR is one npn13G2
-instance that sets Q1's 7 mA through the 1:8 replica mirror, so its
-10 % area draw moves Q1's current by about 1.5 % at 1 sigma (0.13 dB of
-reference gain). The deep codes follow Q1's current at about twice the
-reference gain's shift, although dV does not move. The pair's split at
-12 GHz is set by each side's emitter impedance, VT/I plus terms that do
-not scale with current (the base feed seen through beta at 12 GHz and the
-emitter traces), so a change of the tail current moves the split of the
-deep codes. The hand budget of section 3 counts only dV and leaves this
-term out. The pair itself and Q1's own area draws move the law in the
-same way, without moving dV.
+instance that sets Q1's 7 mA through the 1:8 replica mirror. A source in
+series with QR's emitter (``python -m illstep.mismatch_terms
+build/replica_offset --replica-offset 0.5``, tt, schematic core, netlists of
+commit 1e5a86e) gives the law's change per mV of QR's base-emitter offset: the
+reference gain moves by 0.026 dB and code 31's gain relative to code 0 by
+0.048 dB, while dV at the followers moves by only 0.014 mV. dV at the
+pair's own bases, after R2 and R3, moves by 0.124 mV, because the pair's
+base currents follow Q1's actual current, while the beta replica QB that
+corrects their drop runs from the reference current and does not see
+Q1's own error. The DC split of that shift gives 0.034 dB, about 70 % of
+code 31's change; the rest is the 12 GHz split's own dependence on the
+tail current. The eight seeds of the group (0.132 and 0.254 dB rms) read
+as about 5 mV of offset, twice the 2.4 mV that a 10 % change of QR's
+saturation current alone would give; eight seeds give an rms to about
+25 %, and the difference is not resolved. The hand budget of section 3
+counts only dV at the followers and leaves this term out. The pair itself
+and Q1's own area draws move the law in the same way.
 
 QR's share falls with the square root of the replica's instance count at
 Q1's current density. Four replicas would halve it, for 2.6 mA more

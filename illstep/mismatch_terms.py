@@ -90,6 +90,8 @@ foreach code CODES
   setplot previous
   let dv = 1000*(v(xdut.vb3) - v(xdut.vb2))
   echo "term code $code dv_mv $&dv"
+  let dvi = 1000*(v(xdut.xcore.b3) - v(xdut.xcore.b2))
+  echo "term code $code dvi_mv $&dvi"
   destroy all
 end
 .endc
@@ -156,6 +158,52 @@ def deck(seed, groups, root=ROOT, codes=CODES):
     return "\n".join(parts) + "\n"
 
 
+REPLICA = re.compile(r"^(XQR\S*) (\S+) (\S+) (\S+) (\S+) npn13G2\b", re.MULTILINE)
+
+
+def offset_deck(offset_mv, root=ROOT):
+    """The nominal macro with a source of offset_mv in series with the replica QR's emitter.
+
+    A positive offset asks QR for that much more base voltage, which the
+    replica loop passes to Q1's base: the same as QR drawn with a smaller
+    area, without the draw's other effects.
+    """
+    text = deck(1, [], root)
+    found = REPLICA.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"the bias cell holds {len(found)} replica lines XQR, not one")
+    name, collector, base, emitter, bulk = found[0]
+    source = f"VQROFS qr_offset {emitter} dc {offset_mv}m"
+    return REPLICA.sub(f"{source}\n{name} {collector} {base} qr_offset {bulk} npn13G2", text)
+
+
+VT_MV = 25.85  # kT/q at 27 C
+
+
+def dc_split_db(dvi_mv):
+    """Q2's DC share of the tail, I2 / (I2 + I3) = 1 / (1 + exp(dVi / VT)), in dB."""
+    return 20 * math.log10(1 / (1 + math.exp(dvi_mv / VT_MV)))
+
+
+def sensitivity(low, high, step_mv):
+    """Change per mV of replica offset, from runs at -step_mv and +step_mv."""
+    def relative(run, code):
+        return run[(code, "gain_db")] - run[(0, "gain_db")]
+    span = 2 * step_mv
+    missing = [code for code in (0, 16, 31) for run in (low, high) if (code, "dvi_mv") not in run]
+    if missing:
+        raise ValueError(f"the run printed no dvi_mv for code {missing[0]}")
+    return {
+        "ref_db": (high[(0, "gain_db")] - low[(0, "gain_db")]) / span,
+        "e16_db": (relative(high, 16) - relative(low, 16)) / span,
+        "e31_db": (relative(high, 31) - relative(low, 31)) / span,
+        "dv31_mv": (high[(31, "dv_mv")] - low[(31, "dv_mv")]) / span,
+        "dvi31_mv": (high[(31, "dvi_mv")] - low[(31, "dvi_mv")]) / span,
+        "e31_dc_db": ((dc_split_db(high[(31, "dvi_mv")]) - dc_split_db(high[(0, "dvi_mv")]))
+                      - (dc_split_db(low[(31, "dvi_mv")]) - dc_split_db(low[(0, "dvi_mv")]))) / span,
+    }
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -164,7 +212,7 @@ def parse(log):
     """{(code, name): value} from the echo lines of one run."""
     found = {}
     for line in log.splitlines():
-        match = re.match(r"term code (\d+) (gain_db|dv_mv) ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$", line.strip())
+        match = re.match(r"term code (\d+) (gain_db|dv_mv|dvi_mv) ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$", line.strip())
         if match:
             found[(int(match.group(1)), match.group(2))] = float(match.group(3))
     missing = [(code, name) for code in CODES for name in ("gain_db", "dv_mv") if (code, name) not in found]
@@ -225,9 +273,23 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--groups", default=",".join(GROUPS))
     parser.add_argument("--root", default=str(ROOT), help="project tree whose netlists are simulated")
+    parser.add_argument("--replica-offset", type=float, metavar="MV",
+                        help="instead of the groups, the law's change per mV of offset in QR's base-emitter voltage")
     args = parser.parse_args(argv)
     groups = args.groups.split(",")
     folder = Path(args.folder)
+    if args.replica_offset:
+        step = args.replica_offset
+        with ThreadPoolExecutor(2) as pool:
+            low, high = pool.map(lambda offset: simulate(folder / f"offset_{offset:+g}", offset_deck(offset, Path(args.root))),
+                                 (-step, step))
+        found = sensitivity(low, high, step)
+        print(f"change per mV of replica offset, from -{step:g} and +{step:g} mV, tt, schematic core")
+        print(f"reference gain {found['ref_db']:+.4f} dB, code 16 relative {found['e16_db']:+.4f} dB, "
+              f"code 31 relative {found['e31_db']:+.4f} dB")
+        print(f"code 31: dV at the followers {found['dv31_mv']:+.4f} mV, dV at the pair's bases "
+              f"{found['dvi31_mv']:+.4f} mV, DC split's share of the relative gain {found['e31_dc_db']:+.4f} dB")
+        return 0
 
     jobs = [("nominal", 1, [])] + [(group, seed, [group]) for group in groups for seed in range(1, args.seeds + 1)]
     with ThreadPoolExecutor(args.jobs) as pool:

@@ -38,22 +38,38 @@ def read_values(path):
     return values
 
 
-def table(values, corner_name, run, limits_path=corners.LIMITS):
+def worst(values, name, row, corner_name):
+    """The row's worst (value, netlist) at a corner, or None when it was not measured."""
+    found = values.get((name, corner_name))
+    if found is None:
+        found = [(value, netlist) for (row_name, where), items in values.items()
+                 if row_name == name and where.startswith(corner_name) for value, netlist in items]
+    if not found:
+        return None
+    return min(found) if "min" in row else max(found)
+
+
+def table(values, corner_name, run, limits_path=corners.LIMITS, schematic=None, schematic_run=None):
+    """Results table of one run; with schematic, a second run's figures on the schematic netlists beside them."""
     corners.corner(corner_name, limits_path)
-    lines = ["| Row | Limit | Figure | Unit | Source | Run |", "|---|---|---|---|---|---|"]
+    if schematic is not None and not schematic_run:
+        raise ValueError("a schematic column needs the name of its run")
+    head = "| Row | Limit | Figure | Unit | Source | Run |"
+    rule = "|---|---|---|---|---|---|"
+    if schematic is not None:
+        head += " Schematic | Schematic run |"
+        rule += "---|---|"
+    lines = [head, rule]
     for name, row in rows(limits_path).items():
         bound = " and ".join(f"{word} {row[key]}" for key, word in (("min", "at least"), ("max", "at most")) if key in row)
-        found = values.get((name, corner_name))
-        if found is None:
-            found = [(value, netlist) for (row_name, where), items in values.items()
-                     if row_name == name and where.startswith(corner_name) for value, netlist in items]
-        if found:
-            worst = min(found) if "min" in row else max(found)
-            figure, source = f"{worst[0]:.4g}", worst[1]
-        else:
-            figure, source = "not measured", ""
+        found = worst(values, name, row, corner_name)
+        figure, source = (f"{found[0]:.4g}", found[1]) if found else ("not measured", "")
         stretch = " (stretch)" if row.get("stretch") else ""
-        lines.append(f"| {name}{stretch} | {bound} | {figure} | {row.get('unit', '')} | {source} | {run} |")
+        line = f"| {name}{stretch} | {bound} | {figure} | {row.get('unit', '')} | {source} | {run} |"
+        if schematic is not None:
+            other = worst(schematic, name, row, corner_name)
+            line += f" {other[0]:.4g} | {schematic_run} |" if other else f" not run | {schematic_run} |"
+        lines.append(line)
     return "\n".join(lines)
 
 
@@ -62,9 +78,13 @@ def main(argv=None):
     parser.add_argument("values", help="values.csv of a sign-off run")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--run", required=True, help="name of the run that made the figures")
+    parser.add_argument("--schematic", help="values.csv of a run on the schematic netlists, as a second column")
+    parser.add_argument("--schematic-run", help="name of that run")
     args = parser.parse_args(argv)
     try:
-        print(table(read_values(args.values), args.corner, args.run))
+        schematic = read_values(args.schematic) if args.schematic else None
+        print(table(read_values(args.values), args.corner, args.run, schematic=schematic,
+                    schematic_run=args.schematic_run))
     except ValueError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

@@ -66,3 +66,13 @@ def test_garbled_values_fail(tmp_path):
     bad.write_text("name,value\nref_gain,9\n")
     with pytest.raises(ValueError, match="header lacks"):
         results.read_values(bad)
+
+
+def test_table_puts_the_schematic_run_beside(tmp_path):
+    extracted = results.read_values(write_values(tmp_path / "x.csv", ["ref_gain,tt,9.4,dB,configured"]))
+    schematic = results.read_values(write_values(tmp_path / "s.csv", ["ref_gain,tt,9.6,dB,schematic"]))
+    text = results.table(extracted, "tt", "run 1", schematic=schematic, schematic_run="run 2")
+    assert "| ref_gain | at least 8 | 9.4 | dB | configured | run 1 | 9.6 | run 2 |" in text
+    assert "| noise_figure | at most 5 | not measured | dB |  | run 1 | not run | run 2 |" in text
+    with pytest.raises(ValueError, match="needs the name"):
+        results.table(extracted, "tt", "run 1", schematic=schematic)

@@ -89,3 +89,47 @@ def test_parse_fails_on_missing_or_garbled_lines():
     garbled = log(NOMINAL).replace("term code 16 gain_db 2.0", "term code 16 gain_db nan?")
     with pytest.raises(ValueError, match="gain_db for code 16"):
         terms.parse(garbled)
+
+
+# ----------------------------------------------------------------------------
+# Replica offset
+# ----------------------------------------------------------------------------
+
+def test_dc_split_is_half_at_zero_and_falls_with_dv():
+    assert math.isclose(terms.dc_split_db(0.0), 20 * math.log10(0.5))
+    assert terms.dc_split_db(50.0) < terms.dc_split_db(40.0)
+
+
+def test_sensitivity_per_mv():
+    low = dict(NOMINAL)
+    low.update({(0, "dvi_mv"): -136.0, (16, "dvi_mv"): 4.0, (31, "dvi_mv"): 40.0})
+    high = dict(low)
+    high[(0, "gain_db")] += 0.02
+    high[(31, "gain_db")] += 0.07
+    high[(31, "dvi_mv")] -= 0.1
+    found = terms.sensitivity(low, high, 0.5)
+    assert math.isclose(found["ref_db"], 0.02)
+    assert math.isclose(found["e31_db"], 0.05)
+    assert math.isclose(found["dvi31_mv"], -0.1)
+    assert found["e31_dc_db"] > 0
+
+
+def test_sensitivity_without_internal_dv_fails():
+    with pytest.raises(ValueError, match="no dvi_mv"):
+        terms.sensitivity(NOMINAL, NOMINAL, 0.5)
+
+
+def test_offset_deck_needs_one_replica(tmp_path):
+    for cell in terms.CELLS:
+        (tmp_path / "build" / "xschem").mkdir(parents=True, exist_ok=True)
+        (tmp_path / "build" / "xschem" / f"{cell}.spice").write_text(f".subckt {cell} a\n.ends\n")
+    for name in ("spice/passives.spice", "spice/emitter_traces.spice", "spice/illstep.spice", "benches/refs.spice"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("* empty\n")
+    with pytest.raises(ValueError, match="0 replica lines"):
+        terms.offset_deck(0.5, tmp_path)
+    bias = tmp_path / "build" / "xschem" / "illstep_bias.spice"
+    bias.write_text(".subckt illstep_bias a\nXQR CR BR ER GND npn13G2 Nx=1\n.ends\n")
+    text = terms.offset_deck(0.5, tmp_path)
+    assert "VQROFS qr_offset ER dc 0.5m" in text
+    assert "XQR CR BR qr_offset GND npn13G2 Nx=1" in text

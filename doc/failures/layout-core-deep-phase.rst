@@ -32,9 +32,66 @@ lags the deepest state there beyond the limit. With the former reference
 of -120.1 mV, ``signoff sim signoff/illstep_core.toml core_phase
 --schematic`` gave 1.2 to 1.8 deg less than the extracted core.
 
+Attempt 1: CX resized
+---------------------
+
+The core row and the macro were run with CX of 7, 9, 11, 15 and 19 um a
+side on the schematic core (the netlists of commit 1e5a86e with CX
+changed, ``signoff sim signoff/illstep_core.toml core_phase --schematic
+--corner tt`` and ``signoff sim signoff/illstep.toml sparam --schematic
+--corner tt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - CX
+     - Core row, tt
+     - Core, 12 GHz
+     - Macro rms phase, tt
+     - Macro rms amplitude, tt
+   * - 7 x 7 um
+     - 2.45 deg
+     - 2.33 deg
+     - 5.76 deg
+     - 1.21 dB
+   * - 9 x 9 um
+     - 3.88 deg
+     - 3.41 deg
+     - not run
+     - not run
+   * - 11 x 11 um (built)
+     - 5.31 deg
+     - 4.50 deg
+     - 4.90 deg
+     - 0.28 dB
+   * - 15 x 15 um
+     - 7.88 deg
+     - 6.50 deg
+     - not run
+     - not run
+   * - 19 x 19 um
+     - 9.93 deg
+     - 8.12 deg
+     - not run
+     - not run
+
+The core alone leads in its deepest state by about 0.6 deg for every um
+of CX's side. A CX that meets the core row with the extraction's 1.6 deg
+and slow_cold's 1.1 deg on top (7 um or less) turns the macro's middle
+codes to a lag and breaks the graded law: the macro misses the rms phase
+and amplitude rows at tt. Not kept.
+
+A second run of the core row with the macro's own input and output
+networks in place of the 50 Ohm source at B1, the grounded E1 and the
+50 Ohm load (the same deck with XCIN, XLIN, XCBE, XLE, XLOUT and XCOUT
+of the macro, CX 11 um, schematic, tt) gave 5.99 deg over the band and
+3.27 deg at 12 GHz: the networks move the phase at 12 GHz but not the
+largest departure, so the row's bench was left as it is.
+
 Fix
 ---
 
-None yet. The row keeps its limit and stands in signoff/pending with its
-figures. A core testbench that carries the macro's own matching networks,
-or a CX split that balances both, are the two ways open.
+None yet; this is the first recorded attempt. The row keeps its limit and
+stands in signoff/pending with its figures. A CX split that balances both
+the middle codes in the macro and the deepest state alone is the way left
+open.
