@@ -162,14 +162,20 @@ each finding, the fix that the design carries and the run that shows it.
        reproduces Q3's base-current drop, Q2's feed is cut to 216 Ohm, and
        Q3 has 96 instances to halve its emitter resistance. Reviewed as in
        section 3.
-     - rms_amplitude_error at tt, slow_cold and fast_hot; make crossed
+     - rms_amplitude_error at tt, slow_cold and fast_hot: 0.188, 0.308
+       and 0.297 dB in the sign-off run of 27e1e53; make crossed on
+       27e1e53 (runs/crossed.txt): 0.342 and 0.281 dB with the hbt card
+       at wcs and bcs alone, 0.404 dB at fast_cold run alone (pending),
+       no figure at slow_hot (pending)
    * - C2
      - The fast charge lifted VB3 only to 0.15 to 0.3 V, and TAP recharged
        through the string, so code 31 settled in 80.7 ns at tt.
      - serious
      - TAP is charged to the selected code's level within the fast charge
        (Illstep bias and wake-up cells, section 4).
-     - wakeup_time at every corner
+     - wakeup_time at every corner: 34.37, 37.91 and 32.28 ns in the
+       sign-off run of 27e1e53; the middle codes at slow_cold stay open
+       (section 5, V1)
    * - C3
      - The dV spread at code 31 was 0.73 mV at 1 sigma against 0.5 mV, and
        the sizes, the density ratio and the wake-up were not settled in one
@@ -178,25 +184,32 @@ each finding, the fix that the design carries and the run that shows it.
      - One budget table (Steering DAC and cascode-base bias, section 3). The string's groups
        with m units already average as separate units do, because the
        kit's r3_cmc model scales an instance's mismatch by 1/sqrt(m).
-     - rms_amplitude_error_mismatch, ten seeds at tt
+     - rms_amplitude_error_mismatch, ten seeds at tt: four seeds miss in
+       the sign-off run of 27e1e53 (worst 0.634 dB); not closed after
+       three recorded attempts (design failure note "Steering: amplitude
+       error across mismatch seeds, four bias replicas")
    * - C4
      - Each compression level lasted 0.5 ns while Q2's base node and the
        self-heating lag by 1.9 and 5.5 ns.
      - moderate
      - Checked with long dwells at codes 0 and 31 (Illstep RF core and matching network, section 8).
-     - make typical, runs/typical.txt
+     - make typical, runs/typical.txt: recorded, but both dwell runs hit
+       their time-outs, so the check has no figure yet (pending)
    * - C5
      - mu_min was 1.0010 at 1 GHz, on the passive edge.
      - moderate
      - In-band and out-of-band minima printed apart, and low-frequency loss
        added at the output (Illstep RF core and matching network, section 6).
-     - stability at every corner
+     - stability at every corner: mu 1.0428, 1.0452 and 1.0413 in the
+       sign-off run of 27e1e53
    * - C6
      - The steering-law testbench found no operating point at slow_hot.
      - serious
      - The testbench approaches each dV from a converged neighbour
        (design failure note "Steer_law operating point at slow_hot").
-     - make crossed, runs/crossed.txt
+     - make crossed, runs/crossed.txt on 27e1e53: not closed, the
+       operating point still takes gmin stepping at every point and the
+       run passed 30 minutes at slow_hot (pending)
    * - C7
      - The check took 25 minutes on 8 cores before the layout, the sparam
        testbench up to 13 minutes a run, and a drawn core adds extraction
@@ -205,13 +218,15 @@ each finding, the fix that the design carries and the run that shows it.
      - Each sparam code runs in its own process, four at a time, with one
        operating point a code; the compression sweep was cut
        (design failure note "S-parameter testbench: 27 minutes a run").
-     - CI time in the README
+     - CI time in the README: 63 minutes for the clean clone of 27e1e53,
+       57 minutes for the landing of 1e5a86e
    * - C8
      - A swapped Q2 and Q3 instance is invisible to LVS, so a layout fault
        of that kind fails nothing.
      - moderate
      - The planted fault opens every Q3 emitter strap, which LVS catches.
-     - the layout fault of signoff/illstep_core.toml
+     - the layout fault of signoff/illstep_core.toml, caught in the
+       sign-off run of 27e1e53
 
 3. Review of the steering correction
 ====================================

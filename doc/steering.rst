@@ -321,4 +321,11 @@ Q1's current density. Four replicas would halve it, for 2.6 mA more
 supply current (6.6 mW), against 2.4 mW left under the active-power row
 at tt. Running Q1 and QR at half the density (16 and 2 instances) would
 halve its variance at the same current, at the cost of Q1's capacitance and fT and
-a new input match. Neither is built.
+a new input match. Four replicas were simulated on a copy of the netlists
+of commit 1e5a86e (design failure note "Steering: amplitude error across
+mismatch seeds, four bias replicas"): four of nine seeds still missed the
+row, worst 0.475 dB, at 34.1 mW. They are not kept. Since about 70 % of
+code 31's change with Q1's current is the DC drop of the pair's base
+currents in R2 and R3, the fix left open holds dV at the pair's own bases,
+or draws the base-current correction from Q1's own base current; either
+is an architecture change that waits for its review.

@@ -40,26 +40,28 @@ The macro's pins are listed in the following table.
 
 ## 3. Results
 
-Every figure below comes from `make check` in `.ci/run` on a clean clone of commit 27e1e53 with an empty HOME (run "sign-off 27e1e53", 2026-12-21). The core (illstep_core) is drawn and extracted with capacitance only. Every testbench that runs as its own command (sparam, compression, wakeup and stability, "configured" below) simulates the core extracted and the other four cells from their schematic netlists; the deck testbenches (noise, supply, bias_loop) use the schematic netlists of all five cells. The model is not built. The first table gives each row at the typical corner (for the mismatch rows, the worst of the ten seeds at tt), written by `python -m illstep.results` from that run's spec/values.csv.
+The figures come from two runs of the same netlists (commits 27e1e53, 1e5a86e and f2ee187 differ only in comments, documentation and tools). The column Figure comes from `make check` in `.ci/run` on a clean clone of commit 27e1e53 with an empty HOME (run "sign-off 27e1e53", 2026-12-21), where the core (illstep_core) is drawn and extracted with capacitance only and every testbench simulates it extracted, beside the schematic netlists of the other four cells. The column Schematic comes from `make schematic` on commit f2ee187 (runs/schematic.txt), which runs the same testbenches at tt on the schematic netlists of all five cells. Source is the label that signoff gives the figure: "configured" for the testbenches that run as their own command (sparam, compression, wakeup, stability), "schematic" for the deck testbenches (noise, supply, bias_loop), although those too simulate the extracted core in the sign-off run (their cells.spice holds Magic's extraction); that label stands on the pending list as a tool finding. The model is not built. The table gives each row at the typical corner (for the mismatch rows, the worst of the ten seeds at tt), written by `python -m illstep.results` from the two runs' spec/values.csv.
 
-| Row | Limit | Figure | Unit | Source | Run |
-|---|---|---|---|---|---|
-| ref_gain | at least 8 | 9.469 | dB | configured | sign-off 27e1e53 |
-| rms_phase_error | at most 5 | 3.656 | deg | configured | sign-off 27e1e53 |
-| rms_amplitude_error | at most 0.4 | 0.188 | dB | configured | sign-off 27e1e53 |
-| noise_figure | at most 5 | 3.15 | dB | schematic | sign-off 27e1e53 |
-| input_p1db | at least -15 | -8.632 | dBm | configured | sign-off 27e1e53 |
-| wakeup_time | at most 50 | 34.37 | ns | configured | sign-off 27e1e53 |
-| active_power | at most 30 | 27.59 | mW | schematic | sign-off 27e1e53 |
-| input_return_loss (stretch) | at most -10 | -10.92 | dB | configured | sign-off 27e1e53 |
-| pd_current (stretch) | at most 5 | 0.03663 | uA | schematic | sign-off 27e1e53 |
-| function_typical | at least 31 | 31 | steps | configured | sign-off 27e1e53 |
-| function | at least 31 | 31 | steps | configured | sign-off 27e1e53 |
-| stability | at least 1 | 1.043 |  | configured | sign-off 27e1e53 |
-| bias_loop | at most 20 | 0.04976 | % | schematic | sign-off 27e1e53 |
-| model_agreement | at most 1.5 | not measured | deg |  | sign-off 27e1e53 |
-| rms_phase_error_mismatch | at most 5 | 4.045 | deg | configured | sign-off 27e1e53 |
-| rms_amplitude_error_mismatch | at most 0.4 | 0.634 | dB | configured | sign-off 27e1e53 |
+| Row | Limit | Figure | Unit | Source | Run | Schematic | Schematic run |
+|---|---|---|---|---|---|---|---|
+| ref_gain | at least 8 | 9.469 | dB | configured | sign-off 27e1e53 | 7.957 | make schematic f2ee187 |
+| rms_phase_error | at most 5 | 3.656 | deg | configured | sign-off 27e1e53 | 4.9 | make schematic f2ee187 |
+| rms_amplitude_error | at most 0.4 | 0.188 | dB | configured | sign-off 27e1e53 | 0.28 | make schematic f2ee187 |
+| noise_figure | at most 5 | 3.15 | dB | schematic | sign-off 27e1e53 | 2.869 | make schematic f2ee187 |
+| input_p1db | at least -15 | -8.632 | dBm | configured | sign-off 27e1e53 | -8.961 | make schematic f2ee187 |
+| wakeup_time | at most 50 | 34.37 | ns | configured | sign-off 27e1e53 | 34.23 | make schematic f2ee187 |
+| active_power | at most 30 | 27.59 | mW | schematic | sign-off 27e1e53 | 27.59 | make schematic f2ee187 |
+| input_return_loss (stretch) | at most -10 | -10.92 | dB | configured | sign-off 27e1e53 | -10.69 | make schematic f2ee187 |
+| pd_current (stretch) | at most 5 | 0.03663 | uA | schematic | sign-off 27e1e53 | 0.03662 | make schematic f2ee187 |
+| function_typical | at least 31 | 31 | steps | configured | sign-off 27e1e53 | 31 | make schematic f2ee187 |
+| function | at least 31 | 31 | steps | configured | sign-off 27e1e53 | 31 | make schematic f2ee187 |
+| stability | at least 1 | 1.043 |  | configured | sign-off 27e1e53 | 1.052 | make schematic f2ee187 |
+| bias_loop | at most 20 | 0.04976 | % | schematic | sign-off 27e1e53 | 0.04947 | make schematic f2ee187 |
+| model_agreement | at most 1.5 | not measured | deg |  | sign-off 27e1e53 | not run | make schematic f2ee187 |
+| rms_phase_error_mismatch | at most 5 | 4.045 | deg | configured | sign-off 27e1e53 | not run | make schematic f2ee187 |
+| rms_amplitude_error_mismatch | at most 0.4 | 0.634 | dB | configured | sign-off 27e1e53 | not run | make schematic f2ee187 |
+
+On the schematic the reference gain is 7.957 dB, lowest over the band, and misses its 8 dB row, 1.5 dB below the extracted core; the rms phase error reads 4.90 deg against 3.66 deg. The drawn core adds about 60 fF at OUT (to GND, E2 and C3 in the extraction), which the 0.45 nH output inductor resonates with; that this shift of the output tuning is the whole cause has not been isolated by a run. The macro is designed and judged with its core drawn, so the Figure column is the one that signs off.
 
 The second table is the run's own table (spec/table.md), with the worst figure over tt, slow_cold and fast_hot and signoff's status for each row.
 
@@ -82,11 +84,13 @@ The second table is the run's own table (spec/table.md), with the worst figure o
 | rms_phase_error_mismatch | at most 5 | 4.045 | deg | tt sample 5 | 3.486 | 4.045 | met |
 | rms_amplitude_error_mismatch | at most 0.4 | 0.634 | dB | tt sample 3 | 0.225 | 0.634 | missed |
 
-The macro's configuration ended SIGNOFF OPEN: every row that failed stands on the pending list. Four of the ten mismatch seeds miss the amplitude row (0.634 dB worst). By device group, the bias replica QR, one npn13G2 instance that sets Q1's current, gives most of that spread (design note "Steering DAC and cascode-base bias", section 9). model_agreement has no bench yet. The input return loss at fast_hot (-9.43 dB) misses its stretch row. The core's own configuration, with its row for the deepest state's phase with the core alone (pending), is described in doc/core.rst and doc/layout.rst.
+The macro's configuration ended SIGNOFF OPEN: every row that failed stands on the pending list. Four of the ten mismatch seeds miss the amplitude row (0.634 dB worst). By device group, the bias replica QR, one npn13G2 instance that sets Q1's current, gives most of that spread, and about 70 % of the law's change with Q1's current is the pair's base-current drop in R2 and R3, which the reference-fed beta replica does not follow (design note "Steering DAC and cascode-base bias", section 9). Four replicas, simulated as the third recorded attempt, still left four of nine seeds over the row at 34.1 mW, so the row stays pending with its figure. model_agreement has no bench yet. The input return loss at fast_hot (-9.43 dB) misses its stretch row. The core's own configuration, with its row for the deepest state's phase with the core alone (pending), is described in doc/core.rst and doc/layout.rst.
+
+`make typical` (runs/typical.txt, netlists of f2ee187) gave 9.469 dB reference gain, 3.656 deg and 0.188 dB rms errors and a noise figure of 3.15 dB at tt, as the sign-off run, and the compression point of all 32 codes: the lowest is -9.338 dBm at code 30, 5.7 dB above the row; the sign-off testbench, which sweeps codes 0, 16 and 31, reads -8.632 dBm at code 31. Its dwell check of codes 0 and 31 (204 periods on each level within 2 dB of the compression point) gave no figure: both runs hit their 45-minute time-outs on a machine loaded with about 20 ngspice processes, which stands on the pending list.
 
 `make crossed` on the same netlists (runs/crossed.txt) met every row it measured with the hbt card at wcs alone and at bcs alone (rms amplitude error 0.342 and 0.281 dB, wake-up 37.0 and 32.7 ns), the wake-up at fast_cold (33.2 ns) and the bias loop and power-down current at all four crossings. Active power reads 31.8 mW at fast_cold, where the specification sets no limit. Four runs gave no figure: sparam at slow_hot and fast_cold and wakeup at slow_hot hit their time-outs on a machine loaded to about 13 processes, and steer_law at slow_hot ran past 30 minutes. Run alone afterwards with `signoff sim build/crossed.toml`, wakeup at slow_hot gave 38.08 ns, and sparam at fast_cold gave an rms amplitude error of 0.404 dB against 0.4 dB, rms phase error 4.84 deg and S11 -8.07 dB, while sparam at slow_hot was still solving code 28 after 18 minutes. The fast_cold amplitude error, the fast_cold power and the runs without a figure stand on the pending list.
 
-`.ci/run` on that clean clone took 63 minutes (3780 s) on 8 cores. The macro's specification check took 55 minutes and its planted fault 3 minutes, and the core's configuration (DRC, LVS, extraction, its row at three corners and its planted fault) about 2 minutes. The last runs of `make crossed` shared the machine for the first 13 minutes. The sparam, compression, wakeup and stability testbenches run their codes as separate ngspice processes (four, three, two and four at a time). Alone, the wakeup testbench took 12.7 minutes at tt and compression's longest code 12.0 minutes at slow_cold, but signoff starts several testbenches at once, which loaded the 8 cores with up to about 30 processes and stretched the wakeup run at fast_hot to about 35 minutes. Their time-outs (20 to 45 minutes, signoff/illstep.toml) allow for that.
+`.ci/run` on that clean clone took 63 minutes (3780 s) on 8 cores, and the landing's CI of commit 1e5a86e 57 minutes (3430 s). The macro's specification check took 55 minutes and its planted fault 3 minutes, and the core's configuration (DRC, LVS, extraction, its row at three corners and its planted fault) about 2 minutes. The last runs of `make crossed` shared the machine for the first 13 minutes. The sparam, compression, wakeup and stability testbenches run their codes as separate ngspice processes (four, three, two and four at a time). Alone, the wakeup testbench took 12.7 minutes at tt and compression's longest code 12.0 minutes at slow_cold, but signoff starts several testbenches at once, which loaded the 8 cores with up to about 30 processes and stretched the wakeup run at fast_hot to about 35 minutes. Their time-outs (20 to 45 minutes, signoff/illstep.toml) allow for that.
 
 ## 4. Use
 
@@ -107,6 +111,7 @@ CI runs `.ci/run`, which installs what the project uses and calls `make check`. 
 | `make corners` | sparam, noise and all 32 codes' compression at slow_cold and fast_hot, and the ten mismatch seeds, recorded in runs/corners.txt |
 | `make crossed` | the shortest testbench of each block at slow_hot, fast_cold and the hbt card at wcs and at bcs, recorded in runs/crossed.txt |
 | `make wakeup` | the wake-up at every corner, recorded in runs/wakeup.txt |
+| `make schematic` | every testbench with a row at tt on the schematic netlists of all five cells, recorded in runs/schematic.txt, for the schematic column of the results |
 | `make mismatch_terms` | the gain law's mismatch at tt with one device group drawing its mismatch at a time, eight seeds each, recorded in runs/mismatch_terms.txt |
 
 ## 5. Files
