@@ -431,8 +431,11 @@ unheld, and its figure is the one read on the previous held window.
 with the first level and the levels within 2 dB of the point held for 204
 periods (17 ns). The move must stay under 0.2 dB. The trial of ``make
 typical`` on the first core (schematic, before the wake cell's redesign,
-record of commit 092bee4 with local changes) gave the moves below. It has
-not been repeated on the present core.
+record of commit 092bee4 with local changes) gave the moves below. On the
+present core, ``make typical`` on the netlists of f2ee187
+(runs/typical.txt) gave no move: both held runs hit their 45-minute
+time-outs on a machine loaded with about 20 ngspice processes, and the
+check stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -479,6 +482,10 @@ every run printed, failures too). They are listed below.
    * - ``make wakeup``
      - wakeup at tt, slow_cold and fast_hot
      - runs/wakeup.txt
+   * - ``make schematic``
+     - every testbench with a row at tt on the schematic netlists of all
+       five cells
+     - runs/schematic.txt
 
 rppd thermal noise was checked with a single rppd of w = 1 um, l = 3.6 um
 fed from a 1 TOhm noiseless resistor at 27 C. Its .noise output at 12 GHz

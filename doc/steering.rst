@@ -307,9 +307,9 @@ reference gain moves by 0.026 dB and code 31's gain relative to code 0 by
 pair's own bases, after R2 and R3, moves by 0.124 mV, because the pair's
 base currents follow Q1's actual current, while the beta replica QB that
 corrects their drop runs from the reference current and does not see
-Q1's own error. The DC split of that shift gives 0.034 dB, about 70 % of
-code 31's change; the rest is the 12 GHz split's own dependence on the
-tail current. The eight seeds of the group (0.132 and 0.254 dB rms) read
+Q1's own error. The DC split of that shift, with twice as many Q3 as Q2
+instances, gives 0.038 dB, about 80 % of code 31's change, and the rest
+is the 12 GHz split's own dependence on the tail current. The eight seeds of the group (0.132 and 0.254 dB rms) read
 as about 5 mV of offset, twice the 2.4 mV that a 10 % change of QR's
 saturation current alone would give; eight seeds give an rms to about
 25 %, and the difference is not resolved. The hand budget of section 3
@@ -324,7 +324,7 @@ halve its variance at the same current, at the cost of Q1's capacitance and fT a
 a new input match. Four replicas were simulated on a copy of the netlists
 of commit 1e5a86e (design failure note "Steering: amplitude error across
 mismatch seeds, four bias replicas"): four of nine seeds still missed the
-row, worst 0.475 dB, at 34.1 mW. They are not kept. Since about 70 % of
+row, worst 0.475 dB, at 34.1 mW. They are not kept. Since about 80 % of
 code 31's change with Q1's current is the DC drop of the pair's base
 currents in R2 and R3, the fix left open holds dV at the pair's own bases,
 or draws the base-current correction from Q1's own base current; either

@@ -180,12 +180,25 @@ def offset_deck(offset_mv, root=ROOT):
 VT_MV = 25.85  # kT/q at 27 C
 
 
-def dc_split_db(dvi_mv):
-    """Q2's DC share of the tail, I2 / (I2 + I3) = 1 / (1 + exp(dVi / VT)), in dB."""
-    return 20 * math.log10(1 / (1 + math.exp(dvi_mv / VT_MV)))
+def pair_ratio(root=ROOT):
+    """Q3's instance count over Q2's, from the core's netlist."""
+    path = root / "build" / "xschem" / "illstep_core.spice"
+    if not path.is_file():
+        raise ValueError(f"{path}: no netlist of illstep_core; run make netlists")
+    text = path.read_text()
+    q2 = len(re.findall(r"^XQ2\[\d+\] ", text, re.MULTILINE))
+    q3 = len(re.findall(r"^XQ3\[\d+\] ", text, re.MULTILINE))
+    if not q2 or not q3:
+        raise ValueError(f"{path}: no Q2 or Q3 instances")
+    return q3 / q2
 
 
-def sensitivity(low, high, step_mv):
+def dc_split_db(dvi_mv, ratio):
+    """Q2's DC share of the tail, I2 / (I2 + I3) = 1 / (1 + (A3 / A2) exp(dVi / VT)), in dB."""
+    return 20 * math.log10(1 / (1 + ratio * math.exp(dvi_mv / VT_MV)))
+
+
+def sensitivity(low, high, step_mv, ratio):
     """Change per mV of replica offset, from runs at -step_mv and +step_mv."""
     def relative(run, code):
         return run[(code, "gain_db")] - run[(0, "gain_db")]
@@ -199,8 +212,8 @@ def sensitivity(low, high, step_mv):
         "e31_db": (relative(high, 31) - relative(low, 31)) / span,
         "dv31_mv": (high[(31, "dv_mv")] - low[(31, "dv_mv")]) / span,
         "dvi31_mv": (high[(31, "dvi_mv")] - low[(31, "dvi_mv")]) / span,
-        "e31_dc_db": ((dc_split_db(high[(31, "dvi_mv")]) - dc_split_db(high[(0, "dvi_mv")]))
-                      - (dc_split_db(low[(31, "dvi_mv")]) - dc_split_db(low[(0, "dvi_mv")]))) / span,
+        "e31_dc_db": ((dc_split_db(high[(31, "dvi_mv")], ratio) - dc_split_db(high[(0, "dvi_mv")], ratio))
+                      - (dc_split_db(low[(31, "dvi_mv")], ratio) - dc_split_db(low[(0, "dvi_mv")], ratio))) / span,
     }
 
 
@@ -283,7 +296,7 @@ def main(argv=None):
         with ThreadPoolExecutor(2) as pool:
             low, high = pool.map(lambda offset: simulate(folder / f"offset_{offset:+g}", offset_deck(offset, Path(args.root))),
                                  (-step, step))
-        found = sensitivity(low, high, step)
+        found = sensitivity(low, high, step, pair_ratio(Path(args.root)))
         print(f"change per mV of replica offset, from -{step:g} and +{step:g} mV, tt, schematic core")
         print(f"reference gain {found['ref_db']:+.4f} dB, code 16 relative {found['e16_db']:+.4f} dB, "
               f"code 31 relative {found['e31_db']:+.4f} dB")

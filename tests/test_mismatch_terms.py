@@ -96,8 +96,9 @@ def test_parse_fails_on_missing_or_garbled_lines():
 # ----------------------------------------------------------------------------
 
 def test_dc_split_is_half_at_zero_and_falls_with_dv():
-    assert math.isclose(terms.dc_split_db(0.0), 20 * math.log10(0.5))
-    assert terms.dc_split_db(50.0) < terms.dc_split_db(40.0)
+    assert math.isclose(terms.dc_split_db(0.0, 1.0), 20 * math.log10(0.5))
+    assert math.isclose(terms.dc_split_db(0.0, 2.0), 20 * math.log10(1 / 3))
+    assert terms.dc_split_db(50.0, 2.0) < terms.dc_split_db(40.0, 2.0)
 
 
 def test_sensitivity_per_mv():
@@ -107,7 +108,7 @@ def test_sensitivity_per_mv():
     high[(0, "gain_db")] += 0.02
     high[(31, "gain_db")] += 0.07
     high[(31, "dvi_mv")] -= 0.1
-    found = terms.sensitivity(low, high, 0.5)
+    found = terms.sensitivity(low, high, 0.5, 2.0)
     assert math.isclose(found["ref_db"], 0.02)
     assert math.isclose(found["e31_db"], 0.05)
     assert math.isclose(found["dvi31_mv"], -0.1)
@@ -116,7 +117,7 @@ def test_sensitivity_per_mv():
 
 def test_sensitivity_without_internal_dv_fails():
     with pytest.raises(ValueError, match="no dvi_mv"):
-        terms.sensitivity(NOMINAL, NOMINAL, 0.5)
+        terms.sensitivity(NOMINAL, NOMINAL, 0.5, 2.0)
 
 
 def test_offset_deck_needs_one_replica(tmp_path):
@@ -133,3 +134,14 @@ def test_offset_deck_needs_one_replica(tmp_path):
     text = terms.offset_deck(0.5, tmp_path)
     assert "VQROFS qr_offset ER dc 0.5m" in text
     assert "XQR CR BR qr_offset GND npn13G2 Nx=1" in text
+
+
+def test_pair_ratio_counts_the_instances(tmp_path):
+    core = tmp_path / "build" / "xschem" / "illstep_core.spice"
+    core.parent.mkdir(parents=True)
+    core.write_text("".join(f"XQ2[{i}] OUT B2 E2 GND npn13G2 Nx=1\n" for i in range(2))
+                    + "".join(f"XQ3[{i}] C3 B3 E3 GND npn13G2 Nx=1\n" for i in range(4)))
+    assert terms.pair_ratio(tmp_path) == 2.0
+    core.write_text("XR2 VB2 B2 GND rppd\n")
+    with pytest.raises(ValueError, match="no Q2 or Q3"):
+        terms.pair_ratio(tmp_path)

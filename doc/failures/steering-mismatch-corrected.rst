@@ -28,15 +28,16 @@ Q1's 7 mA through the 1:8 mirror, gives 0.254 dB rms on code 31's gain
 relative to code 0 and 0.132 dB on the reference gain, while dV moves by
 only 0.08 mV. The deep codes follow Q1's current. A source in series
 with QR's emitter (``python -m illstep.mismatch_terms build/replica_offset
---replica-offset 0.5``, tt, schematic core, netlists of commit 1e5a86e) shows how:
-each mV of QR offset moves the reference gain by 0.026 dB and code 31's
-relative gain by 0.048 dB, while dV at the followers moves by 0.014 mV and
-dV at the pair's own bases by 0.124 mV. The pair's base currents, which
-follow Q1's actual current, drop across R2 and R3, but the beta replica
-QB that corrects that drop runs from the reference current and does not
-see Q1's own error. The DC split of that shifted dV gives 0.034 dB of the
-0.048 dB, about 70 %; the rest is the 12 GHz split's own dependence on
-the tail current. QR carries 64 % of the variance of code 31's error (0.32 dB at 1 sigma in
+--replica-offset 0.5``, tt, schematic core, netlists of commit 1e5a86e)
+shows how. Each mV of QR offset moves the reference gain by 0.026 dB and
+code 31's relative gain by 0.048 dB, while dV at the followers moves by
+0.014 mV and dV at the pair's own bases by 0.124 mV. The pair's base
+currents, which follow Q1's actual current, drop across R2 and R3, but
+the beta replica QB that corrects that drop runs from the reference
+current and does not see Q1's own error. The DC split of that shifted
+dV, with twice as many Q3 as Q2 instances, gives 0.038 dB of the
+0.048 dB, about 80 %, and the rest is the 12 GHz split's own dependence
+on the tail current. QR carries 64 % of the variance of code 31's error (0.32 dB at 1 sigma in
 all). The pair (0.098 dB), the testbench's reference resistors, the
 string, the IPTAT mirror, Q1's own area, the follower sinks (each 0.06
 to 0.08 dB) and the two followers (0.05 dB each) make up the rest.

@@ -74,7 +74,7 @@ with QR's emitter (``python -m illstep.mismatch_terms build/replica_offset
 moves dV at the pair's bases by 0.124 mV per mV of offset while dV at
 the followers moves by 0.014 mV: the pair's base currents follow Q1's
 actual current through R2 and R3, and the beta replica QB, which
-corrects that drop, runs from the reference current. About 70 % of code
+corrects that drop, runs from the reference current. About 80 % of code
 31's change comes from that DC shift.
 
 Fix

@@ -40,7 +40,7 @@ The macro's pins are listed in the following table.
 
 ## 3. Results
 
-The figures come from two runs of the same netlists (commits 27e1e53, 1e5a86e and f2ee187 differ only in comments, documentation and tools). The column Figure comes from `make check` in `.ci/run` on a clean clone of commit 27e1e53 with an empty HOME (run "sign-off 27e1e53", 2026-12-21), where the core (illstep_core) is drawn and extracted with capacitance only and every testbench simulates it extracted, beside the schematic netlists of the other four cells. The column Schematic comes from `make schematic` on commit f2ee187 (runs/schematic.txt), which runs the same testbenches at tt on the schematic netlists of all five cells. Source is the label that signoff gives the figure: "configured" for the testbenches that run as their own command (sparam, compression, wakeup, stability), "schematic" for the deck testbenches (noise, supply, bias_loop), although those too simulate the extracted core in the sign-off run (their cells.spice holds Magic's extraction); that label stands on the pending list as a tool finding. The model is not built. The table gives each row at the typical corner (for the mismatch rows, the worst of the ten seeds at tt), written by `python -m illstep.results` from the two runs' spec/values.csv.
+The figures come from two runs of the same netlists (commits 27e1e53, 1e5a86e and f2ee187 differ only in comments, documentation and tools). The column Figure comes from `make check` in `.ci/run` on a clean clone of commit 27e1e53 with an empty HOME (run "sign-off 27e1e53", 2026-12-21), where the core (illstep_core) is drawn and extracted with capacitance only and every testbench simulates it extracted, beside the schematic netlists of the other four cells. The column Schematic comes from `make schematic` on commit f2ee187 (runs/schematic.txt), which runs the same testbenches at tt on the schematic netlists of all five cells. Source is the label that signoff gives the figure: "configured" for the testbenches that run as their own command (sparam, compression, wakeup, stability), "schematic" for the deck testbenches (noise, supply, bias_loop), although those too simulate the extracted core in the sign-off run (their cells.spice holds Magic's extraction). That label stands on the pending list as a tool finding. The model is not built. The table gives each row at the typical corner (for the mismatch rows, the worst of the ten seeds at tt), written by `python -m illstep.results` from the two runs' spec/values.csv.
 
 | Row | Limit | Figure | Unit | Source | Run | Schematic | Schematic run |
 |---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ The figures come from two runs of the same netlists (commits 27e1e53, 1e5a86e an
 | rms_phase_error_mismatch | at most 5 | 4.045 | deg | configured | sign-off 27e1e53 | not run | make schematic f2ee187 |
 | rms_amplitude_error_mismatch | at most 0.4 | 0.634 | dB | configured | sign-off 27e1e53 | not run | make schematic f2ee187 |
 
-On the schematic the reference gain is 7.957 dB, lowest over the band, and misses its 8 dB row, 1.5 dB below the extracted core; the rms phase error reads 4.90 deg against 3.66 deg. The drawn core adds about 60 fF at OUT (to GND, E2 and C3 in the extraction), which the 0.45 nH output inductor resonates with; that this shift of the output tuning is the whole cause has not been isolated by a run. The macro is designed and judged with its core drawn, so the Figure column is the one that signs off.
+On the schematic the reference gain is 7.957 dB, lowest over the band, and misses its 8 dB row, 1.5 dB below the extracted core, and the rms phase error reads 4.90 deg against 3.66 deg. The drawn core adds about 60 fF at OUT (to GND, E2 and C3 in the extraction), which the 0.45 nH output inductor resonates with. No run has shown that this shift of the output tuning is the whole cause. The macro is designed and judged with its core drawn, so the Figure column is the one that signs off.
 
 The second table is the run's own table (spec/table.md), with the worst figure over tt, slow_cold and fast_hot and signoff's status for each row.
 
@@ -84,9 +84,9 @@ The second table is the run's own table (spec/table.md), with the worst figure o
 | rms_phase_error_mismatch | at most 5 | 4.045 | deg | tt sample 5 | 3.486 | 4.045 | met |
 | rms_amplitude_error_mismatch | at most 0.4 | 0.634 | dB | tt sample 3 | 0.225 | 0.634 | missed |
 
-The macro's configuration ended SIGNOFF OPEN: every row that failed stands on the pending list. Four of the ten mismatch seeds miss the amplitude row (0.634 dB worst). By device group, the bias replica QR, one npn13G2 instance that sets Q1's current, gives most of that spread, and about 70 % of the law's change with Q1's current is the pair's base-current drop in R2 and R3, which the reference-fed beta replica does not follow (design note "Steering DAC and cascode-base bias", section 9). Four replicas, simulated as the third recorded attempt, still left four of nine seeds over the row at 34.1 mW, so the row stays pending with its figure. model_agreement has no bench yet. The input return loss at fast_hot (-9.43 dB) misses its stretch row. The core's own configuration, with its row for the deepest state's phase with the core alone (pending), is described in doc/core.rst and doc/layout.rst.
+The macro's configuration ended SIGNOFF OPEN: every row that failed stands on the pending list. Four of the ten mismatch seeds miss the amplitude row (0.634 dB worst). By device group, the bias replica QR, one npn13G2 instance that sets Q1's current, gives most of that spread, and about 80 % of the law's change with Q1's current is the pair's base-current drop in R2 and R3, which the reference-fed beta replica does not follow (design note "Steering DAC and cascode-base bias", section 9). Four replicas, simulated as the third recorded attempt, still left four of nine seeds over the row at 34.1 mW, so the row stays pending with its figure. model_agreement has no bench yet. The input return loss at fast_hot (-9.43 dB) misses its stretch row. The core's own configuration, with its row for the deepest state's phase with the core alone (pending), is described in doc/core.rst and doc/layout.rst.
 
-`make typical` (runs/typical.txt, netlists of f2ee187) gave 9.469 dB reference gain, 3.656 deg and 0.188 dB rms errors and a noise figure of 3.15 dB at tt, as the sign-off run, and the compression point of all 32 codes: the lowest is -9.338 dBm at code 30, 5.7 dB above the row; the sign-off testbench, which sweeps codes 0, 16 and 31, reads -8.632 dBm at code 31. Its dwell check of codes 0 and 31 (204 periods on each level within 2 dB of the compression point) gave no figure: both runs hit their 45-minute time-outs on a machine loaded with about 20 ngspice processes, which stands on the pending list.
+`make typical` (runs/typical.txt, netlists of f2ee187) gave 9.469 dB reference gain, 3.656 deg and 0.188 dB rms errors and a noise figure of 3.15 dB at tt, as the sign-off run, and the compression point of all 32 codes. The lowest is -9.338 dBm at code 30, 5.7 dB above the row, while the sign-off testbench, which sweeps codes 0, 16 and 31, reads -8.632 dBm at code 31. Its dwell check of codes 0 and 31 (204 periods on each level within 2 dB of the compression point) gave no figure: both runs hit their 45-minute time-outs on a machine loaded with about 20 ngspice processes, which stands on the pending list.
 
 `make crossed` on the same netlists (runs/crossed.txt) met every row it measured with the hbt card at wcs alone and at bcs alone (rms amplitude error 0.342 and 0.281 dB, wake-up 37.0 and 32.7 ns), the wake-up at fast_cold (33.2 ns) and the bias loop and power-down current at all four crossings. Active power reads 31.8 mW at fast_cold, where the specification sets no limit. Four runs gave no figure: sparam at slow_hot and fast_cold and wakeup at slow_hot hit their time-outs on a machine loaded to about 13 processes, and steer_law at slow_hot ran past 30 minutes. Run alone afterwards with `signoff sim build/crossed.toml`, wakeup at slow_hot gave 38.08 ns, and sparam at fast_cold gave an rms amplitude error of 0.404 dB against 0.4 dB, rms phase error 4.84 deg and S11 -8.07 dB, while sparam at slow_hot was still solving code 28 after 18 minutes. The fast_cold amplitude error, the fast_cold power and the runs without a figure stand on the pending list.
 
