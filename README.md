@@ -88,6 +88,8 @@ The macro's configuration ended SIGNOFF OPEN: every row that failed stands on th
 
 `make typical` (runs/typical.txt, netlists of f2ee187) gave 9.469 dB reference gain, 3.656 deg and 0.188 dB rms errors and a noise figure of 3.15 dB at tt, as the sign-off run, and the compression point of all 32 codes. The lowest is -9.338 dBm at code 30, 5.7 dB above the row, while the sign-off testbench, which sweeps codes 0, 16 and 31, reads -8.632 dBm at code 31. Its dwell check of codes 0 and 31 (204 periods on each level within 2 dB of the compression point) gave no figure: both runs hit their 45-minute time-outs on a machine loaded with about 20 ngspice processes, which stands on the pending list.
 
+`make corners` on f2ee187 (runs/corners.txt) met every row at slow_cold and fast_hot but the stretch S11 at fast_hot (-9.43 dB), with the sign-off run's figures for sparam and noise. Its compression of all 32 codes at both corners passed, lowest -9.327 dBm at slow_cold code 30 (fast_hot -9.126 dBm, also code 30), and its ten mismatch seeds at tt repeat the sign-off run's, four of them over the amplitude row. The record counts that run as failed, because a row missed.
+
 `make crossed` on the same netlists (runs/crossed.txt) met every row it measured with the hbt card at wcs alone and at bcs alone (rms amplitude error 0.342 and 0.281 dB, wake-up 37.0 and 32.7 ns), the wake-up at fast_cold (33.2 ns) and the bias loop and power-down current at all four crossings. Active power reads 31.8 mW at fast_cold, where the specification sets no limit. Four runs gave no figure: sparam at slow_hot and fast_cold and wakeup at slow_hot hit their time-outs on a machine loaded to about 13 processes, and steer_law at slow_hot ran past 30 minutes. Run alone afterwards with `signoff sim build/crossed.toml`, wakeup at slow_hot gave 38.08 ns, and sparam at fast_cold gave an rms amplitude error of 0.404 dB against 0.4 dB, rms phase error 4.84 deg and S11 -8.07 dB, while sparam at slow_hot was still solving code 28 after 18 minutes. The fast_cold amplitude error, the fast_cold power and the runs without a figure stand on the pending list.
 
 `.ci/run` on that clean clone took 63 minutes (3780 s) on 8 cores, and the landing's CI of commit 1e5a86e 57 minutes (3430 s). The macro's specification check took 55 minutes and its planted fault 3 minutes, and the core's configuration (DRC, LVS, extraction, its row at three corners and its planted fault) about 2 minutes. The last runs of `make crossed` shared the machine for the first 13 minutes. The sparam, compression, wakeup and stability testbenches run their codes as separate ngspice processes (four, three, two and four at a time). Alone, the wakeup testbench took 12.7 minutes at tt and compression's longest code 12.0 minutes at slow_cold, but signoff starts several testbenches at once, which loaded the 8 cores with up to about 30 processes and stretched the wakeup run at fast_hot to about 35 minutes. Their time-outs (20 to 45 minutes, signoff/illstep.toml) allow for that.
