@@ -267,7 +267,7 @@ instances").
 With CX of 11 x 11 um the deep state leads by 3.5 deg at 15 GHz in the
 same run. CX balances the middle codes against the deep codes in the whole
 macro, whose matching networks take part in the phase. Driven alone from
-50 Ohm into 50 Ohm, the same core lags in its deepest state beyond the core
+50 Ohm into 50 Ohm, the same core leads in its deepest state beyond the core
 row (section 9).
 
 The larger Q3 and CX also lower the impedance at TAIL. Code 31's first
@@ -517,7 +517,7 @@ the OSDI resistor model does contribute its thermal noise to .noise.
   extracted core (``signoff sim signoff/illstep_core.toml core_phase
   --corner tt --samples 0``). The row drives the core alone from 50 Ohm
   into 50 Ohm with ideal VB2 and VC3, where the CX that balances the macro
-  lags the deepest state (design failure note "Drawn core: the deepest
+  makes the deepest state lead (design failure note "Drawn core: the deepest
   state's phase into 50 Ohm"). The row stands on the pending list.
 * In code 0 Q2 ran at VCE 1.55 V at tt in the first core (section 4),
   against a BVCEO of about 1.65 V. The model's BVCEO falls to 1.52 V at

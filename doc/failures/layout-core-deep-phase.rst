@@ -28,7 +28,7 @@ lag turned the middle codes' phase (design failure note "Steering: the middle co
 instances"). The core row
 drives the core from 50 Ohm into 50 Ohm with ideal VB2 and VC3, without the
 macro's input and output networks, so the same CX that balances the macro
-lags the deepest state there beyond the limit. With the former reference
+makes the deepest state lead there beyond the limit (+4.5 deg at 12 GHz on the schematic core at tt, first attempt below). With the former reference
 of -120.1 mV, ``signoff sim signoff/illstep_core.toml core_phase
 --schematic`` gave 1.2 to 1.8 deg less than the extracted core.
 
