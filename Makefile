@@ -17,7 +17,7 @@ CONFIG   := signoff/illstep.toml
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists venv layout test check typical corners crossed wakeup schematic mismatch_terms clean
+.PHONY: all netlists venv layout test check typical corners crossed wakeup schematic mismatch_terms model touchstone datasheet clean
 
 all: netlists
 
@@ -194,11 +194,33 @@ export crossings
 CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSINGS),'signoff sim \
   build/crossed.toml $(bench) --corner $(corner) --samples 0 -j 1 --out $(CROSSED)/$(bench)_$(corner)'))
 
+write_crossings = @mkdir -p build && echo "$$crossings" > build/crossed.toml && signoff validate build/crossed.toml
+
 crossed: netlists venv layout
 	@rm -rf $(CROSSED) && mkdir -p $(CROSSED)
-	@echo "$$crossings" > build/crossed.toml
-	signoff validate build/crossed.toml
+	$(write_crossings)
 	$(SWEEPS) run --parallel $(or $(PARALLEL),4) runs/crossed.txt $(SWEEP) $(CROSSED_RUNS)
+
+# ----------------------------------------------------------------------------
+# make model: the model at the corners and crossings, every state
+# ----------------------------------------------------------------------------
+
+# The model testbench and the noise testbench at the locked corners, then at
+# the crossings, then the record of every state, the noise budget, the
+# dynamic range against make typical's and make corners' compression points,
+# and the errors across parts against make corners' mismatch seeds.
+MODEL    := build/model
+comma    := ,
+empty    :=
+space    := $(empty) $(empty)
+
+model: netlists venv layout
+	@rm -rf $(MODEL) && mkdir -p $(MODEL)
+	$(write_crossings)
+	$(SWEEPS) run --parallel 1 runs/model.txt $(SWEEP) \
+	  'signoff sim $(CONFIG) model noise --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out $(MODEL)/corners' \
+	  'signoff sim build/crossed.toml model noise --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 -j 2 --out $(MODEL)/crossed' \
+	  '$(PYTHON) -m illstep.model_record $(MODEL)/corners $(MODEL)/crossed --out $(MODEL)/report --compression runs/typical.txt runs/corners.txt --seeds runs/corners.txt'
 
 # ----------------------------------------------------------------------------
 # make wakeup: the wake-up time at every corner
@@ -233,6 +255,53 @@ mismatch_terms: netlists venv
 	@rm -rf build/mismatch_terms
 	$(RECORD) runs/mismatch_terms.txt $(SWEEP) \
 	  '$(PYTHON) -m illstep.mismatch_terms build/mismatch_terms --seeds 8 --jobs 8'
+
+# ----------------------------------------------------------------------------
+# make touchstone: S-parameters of all 32 gain states at each corner
+# ----------------------------------------------------------------------------
+
+# The stability testbench sweeps the whole macro from 1 to 40 GHz in every
+# code, and its tables are written out as .s2p files, which are never
+# committed. One corner runs at a time, because the testbench starts four
+# ngspice processes of its own. A corner whose mu row misses still gets its
+# files, and the target then fails once all corners are done.
+TOUCHSTONE := build/touchstone
+TOUCHSTONE_CORNERS := tt slow_cold fast_hot
+
+touchstone: netlists venv layout
+	@rm -rf $(TOUCHSTONE) && mkdir -p $(TOUCHSTONE)
+	status=0; \
+	for corner in $(TOUCHSTONE_CORNERS); do \
+	  signoff sim $(CONFIG) stability --corner $$corner --samples 0 -j 1 \
+	    --out $(TOUCHSTONE)/run_$$corner || status=1; \
+	  $(PYTHON) -m illstep.touchstone $(TOUCHSTONE)/run_$$corner $(TOUCHSTONE) \
+	    --corner $$corner || status=1; \
+	done; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
+# make datasheet: doc/datasheet.rst and its plots from the recorded runs
+# ----------------------------------------------------------------------------
+
+# The model's tables come from make model, run first where build/model holds
+# none. A corner that fails in its record leaves the other corners' tables,
+# which the script checks. The wake-up waveforms come from one wakeup run at
+# tt, about 13 minutes alone. The sign-off figures (runs/signoff_values.csv)
+# and the records in runs/ are committed, and the script names any input
+# that is missing or unreadable.
+DATASHEET := build/datasheet
+WAKE_LOG  := $(DATASHEET)/wakeup/spec/wakeup/tt/command.log
+
+$(MODEL)/report/summary.csv:
+	$(MAKE) model || test -s $@
+
+$(WAKE_LOG):
+	@rm -rf $(DATASHEET)/wakeup && mkdir -p $(DATASHEET)
+	signoff sim $(CONFIG) wakeup --corner tt --samples 0 -j 1 --out $(DATASHEET)/wakeup
+
+datasheet: netlists venv layout $(MODEL)/report/summary.csv $(WAKE_LOG)
+	$(PYTHON) -m illstep.datasheet --model $(MODEL) --model-record runs/model.txt \
+	  --wakeup $(DATASHEET)/wakeup --wakeup-run 'signoff sim wakeup --corner tt' --out doc/datasheet.rst
 
 clean:
 	rm -rf build

@@ -28,13 +28,22 @@ except ValueError as error:
 if "gain" not in gain or "onoise" not in noise:
     fail("gain or output noise column missing")
 
-for name, table in (("gain", gain), ("onoise", noise)):
-    freq = np.real(table["frequency"])
-    if len(freq) != 1 or abs(freq[0] - 12e9) > 1e6:
-        fail(f"{name} is not a single point at 12 GHz")
+freq = np.real(gain["frequency"])
+if len(freq) != len(noise["frequency"]) or np.any(np.abs(np.real(noise["frequency"]) - freq) > 1e3):
+    fail("gain and noise are not on one frequency grid")
+at_12ghz = np.nonzero(np.abs(freq - 12e9) < 1e6)[0]
+if len(at_12ghz) != 1:
+    fail("12 GHz is not on the frequency grid")
 
 try:
-    nf = measure.noise_figure_db(np.real(noise["onoise"][0]), gain["gain"][0])
+    nf = np.array([measure.noise_figure_db(np.real(density), emf_gain)
+                   for density, emf_gain in zip(noise["onoise"], gain["gain"])])
 except ValueError as error:
     fail(str(error))
-print(f"nf_db = {nf:.3f}")
+print(f"nf_db = {nf[at_12ghz[0]]:.3f}")
+print(f"nf_band_max_db = {nf.max():.3f}")
+
+with open(run_dir / "noise_band.csv", "w") as table:
+    table.write("freq_ghz,nf_db\n")
+    for f, value in zip(freq, nf):
+        table.write(f"{f / 1e9:.2f},{value:.4f}\n")

@@ -1,6 +1,6 @@
 Illstep noise figure bench
 * ----------------------------------------------------------------------------
-* noise.sp    reference-state noise at 12 GHz
+* noise.sp    reference-state noise over 10 to 15 GHz
 * ----------------------------------------------------------------------------
 
 .include ../spice/illstep.spice
@@ -39,11 +39,11 @@ set wr_singlescale
 set wr_vecnames
 
 op
-ac lin 1 12e9 12e9
+ac lin 26 10e9 15e9
 let gain = v(rfout)
 wrdata noise_gain gain
 
-noise v(rfout) Vs lin 1 12e9 12e9
+noise v(rfout) Vs lin 26 10e9 15e9
 setplot noise1
 let onoise = onoise_spectrum^2
 wrdata noise_out onoise

@@ -167,8 +167,12 @@ def input_p1db(pin_dbm, gain_db, departure_db=1.0):
     return float(pin_dbm[index - 1] + fraction * (pin_dbm[index] - pin_dbm[index - 1]))
 
 
-def settle_time(t, v, f_hz, t_release, final, gain_tol_db=0.2, phase_tol_deg=2.0, per_period=32):
-    """Time from release until the demodulated tone last leaves the window about final."""
+def envelope(t, v, f_hz, t_release, final, per_period=32):
+    """The tone relative to final after release, over a sliding one-period window.
+
+    Returns the window ends less t_release (s), the gain (dB) and the phase
+    (deg). The one-period window nulls the 2f product of the I/Q mixing.
+    """
     if final == 0 or not np.isfinite(final):
         raise ValueError("final phasor must be finite and non-zero")
     t, v = _waveform(t, v)
@@ -177,23 +181,24 @@ def settle_time(t, v, f_hz, t_release, final, gain_tol_db=0.2, phase_tol_deg=2.0
     if periods < 4:
         raise ValueError("record after release is shorter than four periods")
 
-    # I/Q over a sliding one-period window, which nulls the 2f product
     grid = t[-1] - period * np.arange(periods * per_period, -1, -1) / per_period
     integral = _demodulated(t, v, f_hz, grid)
-    envelope = 2 * (integral[per_period:] - integral[:-per_period]) * f_hz
-    window_end = grid[per_period:]
-
-    ratio = envelope / final
+    ratio = 2 * (integral[per_period:] - integral[:-per_period]) * f_hz / final
     with np.errstate(divide="ignore"):
-        gain_error = np.abs(20 * np.log10(np.abs(ratio)))
-    phase_error = np.abs(np.degrees(np.angle(ratio)))
-    outside = (gain_error > gain_tol_db) | (phase_error > phase_tol_deg) | ~np.isfinite(gain_error)
+        gain = 20 * np.log10(np.abs(ratio))
+    return grid[per_period:] - t_release, gain, np.degrees(np.angle(ratio))
+
+
+def settle_time(t, v, f_hz, t_release, final, gain_tol_db=0.2, phase_tol_deg=2.0, per_period=32):
+    """Time from release until the demodulated tone last leaves the window about final."""
+    after, gain, phase = envelope(t, v, f_hz, t_release, final, per_period)
+    outside = (np.abs(gain) > gain_tol_db) | (np.abs(phase) > phase_tol_deg) | ~np.isfinite(gain)
     if outside[-1]:
         raise ValueError("output has not settled by the end of the record")
     if not outside.any():
         return 0.0
     last = np.nonzero(outside)[0][-1]
-    return float(max(window_end[last] - t_release, 0.0))
+    return float(max(after[last], 0.0))
 
 
 # ----------------------------------------------------------------------------

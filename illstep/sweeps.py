@@ -112,21 +112,63 @@ def run_file(folder, name, bench="compression"):
     return found[0]
 
 
+def _figure(line, figures, path, number):
+    """A name = value line into figures; other lines are passed over."""
+    match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+    if match:
+        try:
+            figures[match[1]] = float(match[2])
+        except ValueError:
+            raise ValueError(f"{path}, line {number}: {match[1]} is {match[2]!r}, not a number") from None
+
+
+def log_figures(path):
+    """Figures of a post script's or command's log, as name = value lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such log")
+    figures = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        _figure(line, figures, path, number)
+    return figures
+
+
 def post_figures(folder, bench="compression"):
     """Figures that the post script or the command printed in the one run of bench under folder."""
     found = [path for name in FIGURE_LOGS for path in Path(folder).glob(f"spec/{bench}/*/{name}")]
     if len(found) != 1:
         raise ValueError(f"{folder}: expected the figures of one run of {bench}, found {len(found)}")
-    log = found[0]
-    figures = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                raise ValueError(f"{log}: {match[1]} is {match[2]!r}, not a number") from None
-    return figures
+    return log_figures(found[0])
+
+
+def record_figures(path):
+    """Figures of every 'post of BENCH WHERE:' block in a record, keyed by (bench, where)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such record")
+    blocks, current = {}, None
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        head = re.fullmatch(r"\s*post of (\w+) (\S+):\s*", line)
+        if head:
+            current = blocks.setdefault((head[1], head[2]), {})
+            continue
+        if current is None or not line.startswith(" " * 8):
+            current = None
+            continue
+        _figure(line, current, path, number)
+    return blocks
+
+
+def compression_points(blocks, corner):
+    """Input P1dB (dBm) by code at a corner, from a record's compression blocks of one code each."""
+    found = {}
+    for (bench, where), figures in blocks.items():
+        match = re.fullmatch(rf"{corner}_code_(\d+)(?:\.0)?", where)
+        if bench == "compression" and match:
+            if "ip1db_dbm" not in figures:
+                raise ValueError(f"compression {where} has no ip1db_dbm")
+            found[int(match[1])] = figures["ip1db_dbm"]
+    return found
 
 
 def held_levels(folder, usual_periods=6):

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import pytest
+from conftest import ROOT
 
 from illstep import corners, results
 
@@ -76,3 +77,43 @@ def test_table_puts_the_schematic_run_beside(tmp_path):
     assert "| noise_figure | at most 5 | not measured | dB |  | run 1 | not run | run 2 |" in text
     with pytest.raises(ValueError, match="needs the name"):
         results.table(extracted, "tt", "run 1", schematic=schematic)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_release_view_takes_the_worst_corner(tmp_path, order):
+    gains = ["ref_gain,tt,9.5,dB,configured", "ref_gain,slow_cold,8.6,dB,configured"]
+    phases = ["rms_phase_error,tt,3.6,deg,configured", "rms_phase_error,fast_hot,3.7,deg,configured"]
+    amplitudes = ["rms_amplitude_error_mismatch,tt sample 3,0.634,dB,configured",
+                  "rms_amplitude_error_mismatch,tt sample 1,0.283,dB,configured"]
+    lines = [group[index] for group in (gains, phases, amplitudes) for index in order]
+    pending = tmp_path / "pending"
+    pending.write_text("# open\nillstep:spec:rms_amplitude_error_mismatch  four seeds over\n")
+    text = results.release(results.read_values(write_values(tmp_path / "v.csv", lines)), pending)
+    assert "| ref_gain | at least 8 | 8.6 | dB | slow_cold | +0.6 | met |" in text
+    assert "| rms_phase_error | at most 5 | 3.7 | deg | fast_hot | +1.3 | met |" in text
+    assert ("| rms_amplitude_error_mismatch | at most 0.4 | 0.634 | dB | tt sample 3 | -0.234 | "
+            "missed, pending |") in text
+    assert "| noise_figure | at most 5 | not measured | dB | | | not measured |" in text
+
+
+def test_kept_values_name_their_run(tmp_path):
+    source = write_values(tmp_path / "v.csv", ["ref_gain,tt,9.5,dB,configured"])
+    copy = tmp_path / "kept.csv"
+    results.keep(source, "sign-off 1a2b3c4", copy)
+    assert copy.read_text().splitlines() == ["row,where,value,unit,netlist,run",
+                                             "ref_gain,tt,9.5,dB,configured,sign-off 1a2b3c4"]
+    assert results.read_values(copy)[("ref_gain", "tt")] == [(9.5, "configured")]
+    with pytest.raises(ValueError, match="missing"):
+        results.release(results.read_values(copy), tmp_path / "absent")
+
+
+def test_pending_reasons(tmp_path):
+    items = results.read_pending(ROOT / "tests" / "cases" / "datasheet_pending")
+    assert [item.key for item in items][0] == "make_datasheet"
+    assert results.pending_reason(items, "model_agreement").startswith("the model bench is not")
+    assert results.pending_reason(items, "ref_gain") is None
+    assert results.pending_reason([results.Item("illstep:spec:rms_*", "open")], "rms_phase_error") == "open"
+    bad = tmp_path / "pending"
+    bad.write_text("illstep:spec:ref_gain\n")
+    with pytest.raises(ValueError, match="line 1"):
+        results.read_pending(bad)

@@ -211,6 +211,19 @@ def final_phasor(amplitude, stop=60e-9):
     return measure.tone_phasor(t, v, F0, stop - 2e-9, stop)
 
 
+def test_envelope_of_a_step_and_a_turn():
+    t = np.linspace(0, 20e-9, 20 * 12 * 32 + 1)
+    v = np.where(t < 10e-9, 0.5, 1.0) * np.cos(2 * np.pi * F0 * t + np.radians(np.where(t < 10e-9, 10, 0)))
+    final = measure.tone_phasor(t, v, F0, 15e-9, 20e-9)
+    after, gain, phase = measure.envelope(t, v, F0, 2e-9, final)
+    before = after < 7.9e-9
+    assert gain[before] == pytest.approx(-6.0206, abs=0.01)
+    assert phase[before] == pytest.approx(10.0, abs=0.05)
+    assert gain[after > 8.1e-9] == pytest.approx(0.0, abs=0.01)
+    # the last window that holds part of the old level ends within a period of the step
+    assert 8.0e-9 < measure.settle_time(t, v, F0, 2e-9, final) < 8.0e-9 + 1 / F0
+
+
 def test_settle_rising_gain():
     tau = 5e-9
     t, v = wake_record(lambda x: 0.1 * (1 - np.exp(-x / tau)))

@@ -115,6 +115,9 @@ CI runs `.ci/run`, which installs what the project uses and calls `make check`. 
 | `make wakeup` | the wake-up at every corner, recorded in runs/wakeup.txt |
 | `make schematic` | every testbench with a row at tt on the schematic netlists of all five cells, recorded in runs/schematic.txt, for the schematic column of the results |
 | `make mismatch_terms` | the gain law's mismatch at tt with one device group drawing its mismatch at a time, eight seeds each, recorded in runs/mismatch_terms.txt |
+| `make model` | the model and noise testbenches at tt, slow_cold, fast_hot and the four crossings, then every state of the model over the band, the noise budget, the dynamic range and the errors across parts, recorded in runs/model.txt |
+| `make datasheet` | doc/datasheet.rst and its plots, from the sign-off figures kept in runs/signoff_values.csv, the records in runs/ and the model |
+| `make touchstone` | Touchstone files of all 32 states at tt, slow_cold and fast_hot under build/touchstone, from the stability testbench; never committed |
 
 ## 5. Files
 
@@ -126,8 +129,8 @@ The repository is laid out as follows.
 | spice | the macro, the lumped inductor model and the emitter-trace inductance (generated) |
 | layout | the core's Magic script |
 | benches | ngspice testbenches and their post scripts |
-| illstep | Python package: measurement, corners, results, the steering grading, trace inductance, parallel runs, sweeps and the mismatch split |
+| illstep | Python package: measurement, corners, results, the steering grading, trace inductance, parallel runs, sweeps, the mismatch split, the gain-state model and its record, the datasheet and the Touchstone view |
 | tests | pytest, with tests/cases for the project's own inputs and tests/faults for planted faults |
 | signoff | the configuration, the copy of the locked limits and the pending list |
-| doc | design notes, the design review, design failures |
+| doc | the datasheet and its plots, design notes, the design review, design failures |
 | runs | figures recorded by the long sweeps |
