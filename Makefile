@@ -262,22 +262,19 @@ mismatch_terms: netlists venv
 
 # The stability testbench sweeps the whole macro from 1 to 40 GHz in every
 # code, and its tables are written out as .s2p files, which are never
-# committed. One corner runs at a time, because the testbench starts four
-# ngspice processes of its own. A corner whose mu row misses still gets its
-# files, and the target then fails once all corners are done.
+# committed; runs/touchstone.txt records the runs. One corner runs at a
+# time, because the testbench starts four ngspice processes of its own. The
+# files are written even where the mu row misses, and the record then
+# counts that corner's run as failed.
 TOUCHSTONE := build/touchstone
 TOUCHSTONE_CORNERS := tt slow_cold fast_hot
 
 touchstone: netlists venv layout
 	@rm -rf $(TOUCHSTONE) && mkdir -p $(TOUCHSTONE)
-	status=0; \
-	for corner in $(TOUCHSTONE_CORNERS); do \
-	  signoff sim $(CONFIG) stability --corner $$corner --samples 0 -j 1 \
-	    --out $(TOUCHSTONE)/run_$$corner || status=1; \
-	  $(PYTHON) -m illstep.touchstone $(TOUCHSTONE)/run_$$corner $(TOUCHSTONE) \
-	    --corner $$corner || status=1; \
-	done; \
-	exit $$status
+	$(SWEEPS) run --parallel 1 runs/touchstone.txt $(SWEEP) \
+	  $(foreach corner,$(TOUCHSTONE_CORNERS),'signoff sim $(CONFIG) stability --corner $(corner) --samples 0 -j 1 \
+	    --out $(TOUCHSTONE)/run_$(corner); status=$$?; $(PYTHON) -m illstep.touchstone $(TOUCHSTONE)/run_$(corner) \
+	    $(TOUCHSTONE) --corner $(corner) && exit $$status')
 
 # ----------------------------------------------------------------------------
 # make datasheet: doc/datasheet.rst and its plots from the recorded runs
@@ -286,7 +283,7 @@ touchstone: netlists venv layout
 # The model's tables come from make model, run first where build/model holds
 # none. A corner that fails in its record leaves the other corners' tables,
 # which the script checks. The wake-up waveforms come from one wakeup run at
-# tt, about 13 minutes alone. The sign-off figures (runs/signoff_values.csv)
+# tt, about 13 minutes alone, whose record names the commit it ran on. The sign-off figures (runs/signoff_values.csv)
 # and the records in runs/ are committed, and the script names any input
 # that is missing or unreadable.
 DATASHEET := build/datasheet
@@ -297,11 +294,12 @@ $(MODEL)/report/summary.csv:
 
 $(WAKE_LOG):
 	@rm -rf $(DATASHEET)/wakeup && mkdir -p $(DATASHEET)
-	signoff sim $(CONFIG) wakeup --corner tt --samples 0 -j 1 --out $(DATASHEET)/wakeup
+	$(SWEEPS) run $(DATASHEET)/wakeup.txt "make datasheet" \
+	  'signoff sim $(CONFIG) wakeup --corner tt --samples 0 -j 1 --out $(DATASHEET)/wakeup'
 
 datasheet: netlists venv layout $(MODEL)/report/summary.csv $(WAKE_LOG)
 	$(PYTHON) -m illstep.datasheet --model $(MODEL) --model-record runs/model.txt \
-	  --wakeup $(DATASHEET)/wakeup --wakeup-run 'signoff sim wakeup --corner tt' --out doc/datasheet.rst
+	  --wakeup $(DATASHEET)/wakeup --wakeup-record $(DATASHEET)/wakeup.txt --out doc/datasheet.rst
 
 clean:
 	rm -rf build

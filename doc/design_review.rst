@@ -219,7 +219,9 @@ each finding, the fix that the design carries and the run that shows it.
        operating point a code; the compression sweep was cut
        (design failure note "S-parameter testbench: 27 minutes a run").
      - CI time in the README: 63 minutes for the clean clone of 27e1e53,
-       57 minutes for the landing of 1e5a86e
+       57 minutes for the landing of 1e5a86e, 36 minutes for the clean
+       clone of b85ee05 with the model testbench at three corners and a
+       second circuit fault
    * - C8
      - A swapped Q2 and Q3 instance is invisible to LVS, so a layout fault
        of that kind fails nothing.

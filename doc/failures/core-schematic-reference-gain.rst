@@ -14,15 +14,17 @@ extracted, reads 9.469 dB. The rms phase error reads 4.90 deg against
 Cause
 -----
 
-Not isolated by a run. The extraction adds about 60 fF at OUT (to GND, E2
-and C3), which the 0.45 nH output inductor resonates with, so the output
-network was tuned with the drawn core in place and the schematic core
-sees it detuned.
+The extraction adds about 80 fF at OUT (to GND, E2, C3 and the bases),
+which the 0.45 nH output inductor resonates with, so the output network
+was tuned with the drawn core in place and the schematic core sees it
+detuned. The gain-state model (make model, runs/model.txt) confirms it.
+With every extracted capacitor removed the model's reference gain at tt
+falls from 9.627 dB to 8.105 dB, a drop of 1.52 dB against the
+transistors' 1.51 dB, and with only the capacitors at OUT kept it is
+9.566 dB.
 
 Fix
 ---
 
 None made. The rows are judged on the extracted core, which meets them,
 so the schematic figure stands in the README beside the extracted one.
-A run with 60 fF added at OUT on the schematic core would confirm or
-clear the cause.

@@ -40,59 +40,73 @@ The macro's pins are listed in the following table.
 
 ## 3. Results
 
-The figures come from two runs of the same netlists (commits 27e1e53, 1e5a86e and f2ee187 differ only in comments, documentation and tools). The column Figure comes from `make check` in `.ci/run` on a clean clone of commit 27e1e53 with an empty HOME (run "sign-off 27e1e53", 2026-12-21), where the core (illstep_core) is drawn and extracted with capacitance only and every testbench simulates it extracted, beside the schematic netlists of the other four cells. The column Schematic comes from `make schematic` on commit f2ee187 (runs/schematic.txt), which runs the same testbenches at tt on the schematic netlists of all five cells. Source is the label that signoff gives the figure: "configured" for the testbenches that run as their own command (sparam, compression, wakeup, stability), "schematic" for the deck testbenches (noise, supply, bias_loop), although those too simulate the extracted core in the sign-off run (their cells.spice holds Magic's extraction). That label stands on the pending list as a tool finding. The model is not built. The table gives each row at the typical corner (for the mismatch rows, the worst of the ten seeds at tt), written by `python -m illstep.results` from the two runs' spec/values.csv.
+The figures come from three runs of the same circuit (commits f2ee187 and b85ee05 differ in the model, its testbench, the noise testbench's band and the tools, not in the netlists). The column Figure comes from `make check` in `.ci/run` on a clean clone of commit b85ee05 with an empty HOME (run "sign-off b85ee05", 2026-12-21), whose values are kept in runs/signoff_values.csv. There the core (illstep_core) is drawn and extracted with capacitance only, and every testbench simulates it extracted, beside the schematic netlists of the other four cells. The column Schematic comes from `make schematic` on commit f2ee187 (runs/schematic.txt), which runs the same testbenches at tt on the schematic netlists of all five cells. The column Model comes from `make model` on a clean clone of commit b85ee05 (runs/model.txt), in which the gain-state model takes every operating point from the whole macro with the core extracted. Source is the label that signoff gives the figure: "configured" for the testbenches that run as their own command (sparam, compression, wakeup, stability, model), "schematic" for the deck testbenches (noise, supply, bias_loop), although those too simulate the extracted core in the sign-off run. That label stands on the pending list as a tool finding. The table gives each row at the typical corner, and for the mismatch rows the worst of the ten seeds at tt.
 
-| Row | Limit | Figure | Unit | Source | Run | Schematic | Schematic run |
-|---|---|---|---|---|---|---|---|
-| ref_gain | at least 8 | 9.469 | dB | configured | sign-off 27e1e53 | 7.957 | make schematic f2ee187 |
-| rms_phase_error | at most 5 | 3.656 | deg | configured | sign-off 27e1e53 | 4.9 | make schematic f2ee187 |
-| rms_amplitude_error | at most 0.4 | 0.188 | dB | configured | sign-off 27e1e53 | 0.28 | make schematic f2ee187 |
-| noise_figure | at most 5 | 3.15 | dB | schematic | sign-off 27e1e53 | 2.869 | make schematic f2ee187 |
-| input_p1db | at least -15 | -8.632 | dBm | configured | sign-off 27e1e53 | -8.961 | make schematic f2ee187 |
-| wakeup_time | at most 50 | 34.37 | ns | configured | sign-off 27e1e53 | 34.23 | make schematic f2ee187 |
-| active_power | at most 30 | 27.59 | mW | schematic | sign-off 27e1e53 | 27.59 | make schematic f2ee187 |
-| input_return_loss (stretch) | at most -10 | -10.92 | dB | configured | sign-off 27e1e53 | -10.69 | make schematic f2ee187 |
-| pd_current (stretch) | at most 5 | 0.03663 | uA | schematic | sign-off 27e1e53 | 0.03662 | make schematic f2ee187 |
-| function_typical | at least 31 | 31 | steps | configured | sign-off 27e1e53 | 31 | make schematic f2ee187 |
-| function | at least 31 | 31 | steps | configured | sign-off 27e1e53 | 31 | make schematic f2ee187 |
-| stability | at least 1 | 1.043 |  | configured | sign-off 27e1e53 | 1.052 | make schematic f2ee187 |
-| bias_loop | at most 20 | 0.04976 | % | schematic | sign-off 27e1e53 | 0.04947 | make schematic f2ee187 |
-| model_agreement | at most 1.5 | not measured | deg |  | sign-off 27e1e53 | not run | make schematic f2ee187 |
-| rms_phase_error_mismatch | at most 5 | 4.045 | deg | configured | sign-off 27e1e53 | not run | make schematic f2ee187 |
-| rms_amplitude_error_mismatch | at most 0.4 | 0.634 | dB | configured | sign-off 27e1e53 | not run | make schematic f2ee187 |
+| Row | Limit | Figure (sign-off b85ee05) | Unit | Source | Schematic (make schematic f2ee187) | Model (make model b85ee05) |
+|---|---|---|---|---|---|---|
+| ref_gain | at least 8 | 9.469 | dB | configured | 7.957 | 9.627 |
+| rms_phase_error | at most 5 | 3.656 | deg | configured | 4.9 | 3.749 |
+| rms_amplitude_error | at most 0.4 | 0.188 | dB | configured | 0.28 | 0.259 |
+| noise_figure | at most 5 | 3.15 | dB | schematic | 2.869 | 2.756 |
+| input_p1db | at least -15 | -8.632 | dBm | configured | -8.961 | not modelled |
+| wakeup_time | at most 50 | 34.37 | ns | configured | 34.23 | not modelled |
+| active_power | at most 30 | 27.59 | mW | schematic | 27.59 | not modelled |
+| input_return_loss (stretch) | at most -10 | -10.92 | dB | configured | -10.69 | not modelled |
+| pd_current (stretch) | at most 5 | 0.03663 | uA | schematic | 0.03662 | not modelled |
+| function_typical | at least 31 | 31 | steps | configured | 31 | 31 |
+| function | at least 31 | 31 | steps | configured | 31 | 31 |
+| stability | at least 1 | 1.043 |  | configured | 1.052 | not modelled |
+| bias_loop | at most 20 | 0.04976 | % | schematic | 0.04947 | not modelled |
+| model_agreement | at most 1.5 | 0.109 | deg | configured | not run | 0.109 |
+| rms_phase_error_mismatch | at most 5 | 4.045 | deg | configured | not run | 3.837 (2000 samples) |
+| rms_amplitude_error_mismatch | at most 0.4 | 0.634 | dB | configured | not run | 29.6 % of 2000 samples over 0.4 |
 
-On the schematic the reference gain is 7.957 dB, lowest over the band, and misses its 8 dB row, 1.5 dB below the extracted core, and the rms phase error reads 4.90 deg against 3.66 deg. The drawn core adds about 60 fF at OUT (to GND, E2 and C3 in the extraction), which the 0.45 nH output inductor resonates with. No run has shown that this shift of the output tuning is the whole cause. The macro is designed and judged with its core drawn, so the Figure column is the one that signs off.
+On the schematic the reference gain is 7.957 dB, lowest over the band, and misses its 8 dB row, 1.5 dB below the extracted core. The model shows the cause: without the extraction's capacitors its reference gain falls from 9.627 to 8.105 dB, and with only the 81 fF at OUT kept it is 9.566 dB, because the 0.45 nH output inductor was tuned with the drawn core in place. The macro is designed and judged with its core drawn, so the Figure column is the one that signs off.
 
-The second table is the run's own table (spec/table.md), with the worst figure over tt, slow_cold and fast_hot and signoff's status for each row.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| reference-state S21, lowest over 10 to 15 GHz | at least 8 | 8.617 | dB | slow_cold | 8.617 | 9.469 | met |
-| rms over the 32 states of each state's phase less the reference state's, highest over 10 to 15 GHz | at most 5 | 3.717 | deg | fast_hot | 3.564 | 3.717 | met |
-| rms over the 32 states of each state's gain less the reference gain less 0.5 dB per code, highest over 10 to 15 GHz | at most 0.4 | 0.308 | dB | slow_cold | 0.188 | 0.308 | met |
-| reference-state noise figure at 12 GHz, from .noise | at most 5 | 3.318 | dB | slow_cold | 2.91 | 3.318 | met on the schematic |
-| input power at 12 GHz where the gain first departs 1 dB from its small-signal value either way, by swept-amplitude transient, lowest of the states swept | at least -15 | -8.999 | dBm | slow_cold | -8.999 | -8.126 | met |
-| PD release to gain within 0.2 dB and phase within 2 deg of final under a 12 GHz tone, worst of codes 0 and 31 | at most 50 | 37.909 | ns | slow_cold | 32.279 | 37.909 | met |
-| supply power while active, from a transient | at most 30 | 27.588 | mW | tt | 27.588 | 27.588 | met on the schematic |
-| S11, highest over 10 to 15 GHz and all 32 states | at most -10 | -9.432 | dB | fast_hot | -12.369 | -9.432 | missed (stretch) |
-| supply current with PD asserted, at 85 C | at most 5 | 0.041256 | uA | fast_hot temp=85 | 0.036628 | 0.041256 | met on the schematic (stretch) |
-| whole circuit on transistors: code steps at 12 GHz whose gain falls by 0.25 to 0.75 dB | at least 31 | 31 | steps | tt | 31 | 31 | met |
-| whole circuit on transistors: code steps at 12 GHz whose gain falls by 0.25 to 0.75 dB | at least 31 | 31 | steps | tt | 31 | 31 | met |
-| Edwards-Sinsky mu, lowest over 1 to 40 GHz and all 32 states | at least 1 | 1.0413 |  | fast_hot | 1.0413 | 1.0452 | met |
-| overshoot of the input transistor's collector current after a 10% step of the reference current | at most 20 | 0.10319 | % | fast_hot | 0.017453 | 0.10319 | met on the schematic |
-| largest difference over 10 to 15 GHz between the model's and the transistors' rms phase error | at most 1.5 |  | deg |  |  |  | not measured |
-| rms_phase_error_mismatch | at most 5 | 4.045 | deg | tt sample 5 | 3.486 | 4.045 | met |
-| rms_amplitude_error_mismatch | at most 0.4 | 0.634 | dB | tt sample 3 | 0.225 | 0.634 | missed |
-
-The macro's configuration ended SIGNOFF OPEN: every row that failed stands on the pending list. Four of the ten mismatch seeds miss the amplitude row (0.634 dB worst). By device group, the bias replica QR, one npn13G2 instance that sets Q1's current, gives most of that spread, and about 80 % of the law's change with Q1's current is the pair's base-current drop in R2 and R3, which the reference-fed beta replica does not follow (design note "Steering DAC and cascode-base bias", section 9). Four replicas, simulated as the third recorded attempt, still left four of nine seeds over the row at 34.1 mW, so the row stays pending with its figure. model_agreement has no bench yet. The input return loss at fast_hot (-9.43 dB) misses its stretch row. The core's own configuration, with its row for the deepest state's phase with the core alone (pending), is described in doc/core.rst and doc/layout.rst.
+The model agrees with the transistors' rms phase error within 0.109, 0.122 and 0.101 deg at tt, slow_cold and fast_hot in the sign-off run, and within 0.16 deg at the four crossings in make model, against 1.5 deg. Its noise figure is 0.2 to 0.7 dB below the noise testbench's, because it leaves out the bias circuits. Its errors across parts, drawn from the kit's mismatch statistics, put 29.6 % of parts over the 0.4 dB amplitude row, where the ten transistor seeds put four. The model, its noise budget, its dynamic range per state and its mismatch split are described in doc/model.rst, and the datasheet (doc/datasheet.rst) gives every row's extracted, schematic and model figures side by side with its plots.
 
 `make typical` (runs/typical.txt, netlists of f2ee187) gave 9.469 dB reference gain, 3.656 deg and 0.188 dB rms errors and a noise figure of 3.15 dB at tt, as the sign-off run, and the compression point of all 32 codes. The lowest is -9.338 dBm at code 30, 5.7 dB above the row, while the sign-off testbench, which sweeps codes 0, 16 and 31, reads -8.632 dBm at code 31. Its dwell check of codes 0 and 31 (204 periods on each level within 2 dB of the compression point) gave no figure: both runs hit their 45-minute time-outs on a machine loaded with about 20 ngspice processes, which stands on the pending list.
 
 `make corners` on f2ee187 (runs/corners.txt) met every row at slow_cold and fast_hot but the stretch S11 at fast_hot (-9.43 dB), with the sign-off run's figures for sparam and noise. Its compression of all 32 codes at both corners passed, lowest -9.327 dBm at slow_cold code 30 (fast_hot -9.126 dBm, also code 30), and its ten mismatch seeds at tt repeat the sign-off run's, four of them over the amplitude row. The record counts that run as failed, because a row missed.
 
-`make crossed` on the same netlists (runs/crossed.txt) met every row it measured with the hbt card at wcs alone and at bcs alone (rms amplitude error 0.342 and 0.281 dB, wake-up 37.0 and 32.7 ns), the wake-up at fast_cold (33.2 ns) and the bias loop and power-down current at all four crossings. Active power reads 31.8 mW at fast_cold, where the specification sets no limit. Four runs gave no figure: sparam at slow_hot and fast_cold and wakeup at slow_hot hit their time-outs on a machine loaded to about 13 processes, and steer_law at slow_hot ran past 30 minutes. Run alone afterwards with `signoff sim build/crossed.toml`, wakeup at slow_hot gave 38.08 ns, and sparam at fast_cold gave an rms amplitude error of 0.404 dB against 0.4 dB, rms phase error 4.84 deg and S11 -8.07 dB, while sparam at slow_hot was still solving code 28 after 18 minutes. The fast_cold amplitude error, the fast_cold power and the runs without a figure stand on the pending list.
+`make crossed` on the same netlists (runs/crossed.txt) met every row it measured with the hbt card at wcs alone and at bcs alone (rms amplitude error 0.342 and 0.281 dB, wake-up 37.0 and 32.7 ns), the wake-up at fast_cold (33.2 ns) and the bias loop and power-down current at all four crossings. Active power reads 31.8 mW at fast_cold, where the specification sets no limit. Four runs gave no figure: sparam at slow_hot and fast_cold and wakeup at slow_hot hit their time-outs on a machine loaded to about 13 processes, and steer_law at slow_hot ran past 30 minutes. Run alone afterwards with `signoff sim build/crossed.toml`, wakeup at slow_hot gave 38.08 ns, and sparam at fast_cold gave an rms amplitude error of 0.404 dB against 0.4 dB, rms phase error 4.84 deg and S11 -8.07 dB. `make model` has since run the same S-parameter deck at all four crossings to the end: at slow_hot the reference gain is 7.505 dB, below the 8 dB row, with an rms amplitude error of 0.388 dB. The fast_cold amplitude error, the fast_cold power, the slow_hot gain and the runs without a figure stand on the pending list.
 
-`.ci/run` on that clean clone took 63 minutes (3780 s) on 8 cores, and the landing's CI of commit 1e5a86e 57 minutes (3430 s). The macro's specification check took 55 minutes and its planted fault 3 minutes, and the core's configuration (DRC, LVS, extraction, its row at three corners and its planted fault) about 2 minutes. The last runs of `make crossed` shared the machine for the first 13 minutes. The sparam, compression, wakeup and stability testbenches run their codes as separate ngspice processes (four, three, two and four at a time). Alone, the wakeup testbench took 12.7 minutes at tt and compression's longest code 12.0 minutes at slow_cold, but signoff starts several testbenches at once, which loaded the 8 cores with up to about 30 processes and stretched the wakeup run at fast_hot to about 35 minutes. Their time-outs (20 to 45 minutes, signoff/illstep.toml) allow for that.
+`.ci/run` on the clean clone of b85ee05 took 36 minutes (2171 s) on 8 cores with no other job on the machine: the macro's specification check 32 minutes (1914 s), its two planted faults 98 s, and the core's configuration (DRC, LVS, extraction, its row at three corners and its planted fault) about 1 minute. The clean-clone runs of 27e1e53 and 59eed8b took 63 and 60 minutes, the first with make crossed beside it for 13 minutes. The sparam, model, compression, wakeup and stability testbenches run their codes as separate ngspice processes (four, four, three, two and four at a time), and signoff starts several testbenches at once, which loaded the 8 cores with up to about 30 processes. Their time-outs (20 to 45 minutes, signoff/illstep.toml) allow for that.
+
+The release view gives every row's worst figure over tt, slow_cold and fast_hot (and the ten seeds) in the sign-off run b85ee05, its margin there and its state, written by `python -m illstep.results runs/signoff_values.csv --run "sign-off b85ee05" --release signoff/pending`.
+
+| Row | Limit | Worst figure | Unit | Where | Margin | State |
+|---|---|---|---|---|---|---|
+| ref_gain | at least 8 | 8.617 | dB | slow_cold | +0.617 | met |
+| rms_phase_error | at most 5 | 3.717 | deg | fast_hot | +1.283 | met |
+| rms_amplitude_error | at most 0.4 | 0.308 | dB | slow_cold | +0.092 | met |
+| noise_figure | at most 5 | 3.318 | dB | slow_cold | +1.682 | met |
+| input_p1db | at least -15 | -8.999 | dBm | slow_cold | +6.001 | met |
+| wakeup_time | at most 50 | 37.91 | ns | slow_cold | +12.09 | met |
+| active_power | at most 30 | 27.59 | mW | tt | +2.412 | met |
+| input_return_loss (stretch) | at most -10 | -9.432 | dB | fast_hot | -0.568 | missed, stretch |
+| pd_current (stretch) | at most 5 | 0.04126 | uA | fast_hot temp=85 | +4.959 | met |
+| function_typical | at least 31 | 31 | steps | tt | +0 | met |
+| function | at least 31 | 31 | steps | tt | +0 | met |
+| stability | at least 1 | 1.041 |  | fast_hot | +0.0413 | met |
+| bias_loop | at most 20 | 0.1032 | % | fast_hot | +19.9 | met |
+| model_agreement | at most 1.5 | 0.122 | deg | slow_cold | +1.378 | met |
+| rms_phase_error_mismatch | at most 5 | 4.045 | deg | tt sample 5 | +0.955 | met |
+| rms_amplitude_error_mismatch | at most 0.4 | 0.634 | dB | tt sample 3 | -0.234 | missed, pending |
+
+Both configurations ended SIGNOFF OPEN: every row that failed stands on the pending list, and both planted circuit faults (two DAC tree leaves swapped, CX drawn ten times too large) and the layout fault (an open Q3 emitter strap) were caught. The pending list, which CI prints, holds the following items as this release view stands.
+
+| Item | What is open |
+|---|---|
+| illstep:spec:rms_amplitude_error_mismatch | four of the ten seeds over 0.4 dB (0.634 dB worst) after three recorded attempts; the steering correction follows IREF while the pair's drop follows Q1's own current |
+| illstep_core:spec:deep_state_phase | the core alone into 50 Ohm leads by 6.6 to 8.0 deg in its deepest state, against 5 deg (one recorded attempt) |
+| make_typical | the compression dwell check of codes 0 and 31 has no figure |
+| make_crossed | make crossed has no figure from four of its runs (sparam at slow_hot and fast_cold, wakeup and steer_law at slow_hot) and is not recorded again |
+| crossed_fast_cold_amplitude | rms amplitude error 0.404 dB at fast_cold |
+| crossed_fast_cold_power | 31.8 mW at fast_cold, where the specification sets no limit |
+| crossed_slow_hot_gain | reference gain 7.505 dB at slow_hot, from make model |
+| wake_hold_offset, wake_middle_codes, wake_short_pd, wake_supply_ramp | findings W1, W2, W5 and W6 of the wake path's reviews |
+| tool_deck_netlist_label | tool: signoff labels the deck testbenches' extracted figures "schematic" |
 
 ## 4. Use
 
