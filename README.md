@@ -131,7 +131,7 @@ CI runs `.ci/run`, which installs what the project uses and calls `make check`. 
 | `make mismatch_terms` | the gain law's mismatch at tt with one device group drawing its mismatch at a time, eight seeds each, recorded in runs/mismatch_terms.txt |
 | `make model` | the model and noise testbenches at tt, slow_cold, fast_hot and the four crossings, then every state of the model over the band, the noise budget, the dynamic range and the errors across parts, recorded in runs/model.txt |
 | `make datasheet` | doc/datasheet.rst and its plots, from the sign-off figures kept in runs/signoff_values.csv, the records in runs/ and the model |
-| `make touchstone` | Touchstone files of all 32 states at tt, slow_cold and fast_hot under build/touchstone, from the stability testbench; never committed |
+| `make touchstone` | Touchstone files of all 32 states at tt, slow_cold and fast_hot under build/touchstone, from the stability testbench, never committed; the runs are recorded in runs/touchstone.txt |
 
 ## 5. Files
 
@@ -147,4 +147,4 @@ The repository is laid out as follows.
 | tests | pytest, with tests/cases for the project's own inputs and tests/faults for planted faults |
 | signoff | the configuration, the copy of the locked limits and the pending list |
 | doc | the datasheet and its plots, design notes, the design review, design failures |
-| runs | figures recorded by the long sweeps |
+| runs | figures recorded by the long sweeps, and the sign-off run's values (runs/signoff_values.csv, kept by `python -m illstep.results VALUES --run NAME --keep runs/signoff_values.csv`) |
