@@ -221,7 +221,7 @@ each finding, the fix that the design carries and the run that shows it.
      - CI time in the README: 63 minutes for the clean clone of 27e1e53,
        57 minutes for the landing of 1e5a86e, 36 minutes for the clean
        clone of b85ee05 with the model testbench at three corners and a
-       second circuit fault
+       second circuit fault (45 minutes for 30753f3)
    * - C8
      - A swapped Q2 and Q3 instance is invisible to LVS, so a layout fault
        of that kind fails nothing.

@@ -71,7 +71,7 @@ The model agrees with the transistors' rms phase error within 0.109, 0.122 and 0
 
 `make crossed` on the same netlists (runs/crossed.txt) met every row it measured with the hbt card at wcs alone and at bcs alone (rms amplitude error 0.342 and 0.281 dB, wake-up 37.0 and 32.7 ns), the wake-up at fast_cold (33.2 ns) and the bias loop and power-down current at all four crossings. Active power reads 31.8 mW at fast_cold, where the specification sets no limit. Four runs gave no figure: sparam at slow_hot and fast_cold and wakeup at slow_hot hit their time-outs on a machine loaded to about 13 processes, and steer_law at slow_hot ran past 30 minutes. Run alone afterwards with `signoff sim build/crossed.toml`, wakeup at slow_hot gave 38.08 ns, and sparam at fast_cold gave an rms amplitude error of 0.404 dB against 0.4 dB, rms phase error 4.84 deg and S11 -8.07 dB. `make model` has since run the same S-parameter deck at all four crossings to the end: at slow_hot the reference gain is 7.505 dB, below the 8 dB row, with an rms amplitude error of 0.388 dB. The fast_cold amplitude error, the fast_cold power, the slow_hot gain and the runs without a figure stand on the pending list.
 
-`.ci/run` on the clean clone of b85ee05 took 36 minutes (2171 s) on 8 cores with no other job on the machine: the macro's specification check 32 minutes (1914 s), its two planted faults 98 s, and the core's configuration (DRC, LVS, extraction, its row at three corners and its planted fault) about 1 minute. The clean-clone runs of 27e1e53 and 59eed8b took 63 and 60 minutes, the first with make crossed beside it for 13 minutes. The sparam, model, compression, wakeup and stability testbenches run their codes as separate ngspice processes (four, four, three, two and four at a time), and signoff starts several testbenches at once, which loaded the 8 cores with up to about 30 processes. Their time-outs (20 to 45 minutes, signoff/illstep.toml) allow for that.
+`.ci/run` on the clean clone of b85ee05 took 36 minutes (2171 s) on 8 cores with no other job on the machine: the macro's specification check 32 minutes (1914 s), its two planted faults 98 s, and the core's configuration (DRC, LVS, extraction, its row at three corners and its planted fault) about 1 minute. A second `.ci/run` on a clean clone of 30753f3, which changes only records, documents and the long sweeps' targets, gave the same figures in 45 minutes (2723 s, specification check 2415 s, faults 131 s), also alone on the machine, so the time varies by about a quarter from run to run. The clean-clone runs of 27e1e53 and 59eed8b took 63 and 60 minutes, the first with make crossed beside it for 13 minutes. The sparam, model, compression, wakeup and stability testbenches run their codes as separate ngspice processes (four, four, three, two and four at a time), and signoff starts several testbenches at once, which loaded the 8 cores with up to about 30 processes. Their time-outs (20 to 45 minutes, signoff/illstep.toml) allow for that.
 
 The release view gives every row's worst figure over tt, slow_cold and fast_hot (and the ten seeds) in the sign-off run b85ee05, its margin there and its state, written by `python -m illstep.results runs/signoff_values.csv --run "sign-off b85ee05" --release signoff/pending`.
 
