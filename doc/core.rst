@@ -13,8 +13,9 @@ Q1, a common-emitter stage of eight npn13G2 instances, drives the star point
 TAIL. Q2, the cascode, carries the signal to OUT. Q3 sits beside Q2 and
 returns its share of Q1's current to the decoupled node VC3, about 0.4 V
 below VCC in the deep codes. The gain code moves only dV = VB3 - VB2, so
-Q1's current, the input match and the noise figure stay the same in every
-state.
+Q1's current and the input match stay nearly the same in every state. The
+noise figure rises as the gain falls, and the datasheet gives it for every
+state in section 6.
 
 Q3's base is fed through a 1 kOhm rppd resistor and is left open at RF, so
 Q3's emitter admittance is about alpha·gm3 with

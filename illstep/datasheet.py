@@ -775,8 +775,11 @@ def document(data, image_folder, points):
         "5-bit code on G[4:0] selects one of 32 gain states spaced by 0.5 dB, and code 0 is the",
         "reference state with the highest gain. The input transistor Q1 drives a cascode Q2, and",
         "a steering transistor Q3 beside the cascode diverts part of Q1's signal current to a",
-        "decoupled node below VCC. Q1's current does not change with the code, and the input",
-        "match and the noise figure are the same in every state.")
+        "decoupled node below VCC. Q1's current stays nearly the same in every state, and so",
+        "does the input match. The noise figure rises as the gain falls, from",
+        f"{show(data.dynamic_range[('tt', 0)]['nf_db'])} dB in code 0 to",
+        f"{show(data.dynamic_range[('tt', STATES - 1)]['nf_db'])} dB in code {STATES - 1} in the model at tt",
+        f"({data.model_run}), and section 6 gives it for every state.")
     lines += paragraph(
         "Q3's base is fed through a 1 kOhm rppd resistor and is not bypassed. This open-base",
         "phase compensation keeps Q3's share of the signal nearly independent of the",

@@ -4,7 +4,7 @@ Illstep is a 10 to 15 GHz low-noise variable gain amplifier hard macro for the r
 
 ## 1. Design
 
-A common-emitter input transistor Q1 drives a cascode Q2, and a steering transistor Q3 beside Q2 diverts part of Q1's signal current to a decoupled node below VCC. Q1's current never changes, so the input match and the noise figure are the same in every state. Q3's base is fed through a 1 kOhm rppd resistor and is not bypassed, which makes Q3's share of the signal nearly independent of the emitter-trace inductance and keeps the phase flat across the states (K. Altintas, "Bidirectional transceiver module for 8-28 GHz phased array applications and a novel method to reduce amplitude and phase errors in variable gain amplifiers", M.Sc. thesis, Sabanci University, 2022, section 2.2). The core is drawn in Magic, and every testbench of the macro simulates it extracted.
+A common-emitter input transistor Q1 drives a cascode Q2, and a steering transistor Q3 beside Q2 diverts part of Q1's signal current to a decoupled node below VCC. Q1's current stays nearly the same in every state, and so does the input match. The noise figure rises as the gain falls, from 2.756 dB in code 0 to 10.59 dB in code 31 in the model at tt (make model b85ee05), and the datasheet's section 6 gives it for every state. Q3's base is fed through a 1 kOhm rppd resistor and is not bypassed, which makes Q3's share of the signal nearly independent of the emitter-trace inductance and keeps the phase flat across the states (K. Altintas, "Bidirectional transceiver module for 8-28 GHz phased array applications and a novel method to reduce amplitude and phase errors in variable gain amplifiers", M.Sc. thesis, Sabanci University, 2022, section 2.2). The core is drawn in Magic, and every testbench of the macro simulates it extracted.
 
 The steering voltage dV = VB3 - VB2 comes from a graded rppd string fed by a PTAT current, so dV tracks VT. Q3's base current through its feed shifts the law by a term that follows beta over the HBT corner, and a beta replica on the string and the VB2 follower's own base current through RO reproduce it. The VB3 follower runs at a lower current density than the VB2 follower, which makes the deep codes' dV positive without costing headroom.
 
@@ -33,10 +33,10 @@ The macro's pins are listed in the following table.
 | RFOUT | RF output | 50 Ohm, AC-coupled on the macro |
 | VCC | supply | 2.375 to 2.625 V |
 | GND | ground | RF, substrate and bias ground |
-| PD | digital input | high powers the macro down |
-| G[4:0] | digital input | gain code, 0 is the reference (highest) state, each count is 0.5 dB less |
-| IREF | bias input | 100 uA into the pin |
-| IPTAT | bias input | 50 uA at 27 C into the pin, PTAT |
+| PD | digital input | CMOS levels from 0 to VCC, high powers the macro down. A 1.2 V high level powers it down but draws more than the 5 uA power-down limit |
+| G[4:0] | digital input | gain code, CMOS levels from 0 to VCC. Code 0 is the reference (highest) state, and each count is 0.5 dB less. A 1.2 V high level sets wrong gain states |
+| IREF | bias input | current into the pin from a source that follows the rppd corner, as the testbenches' bench_iref builds it (1.2 V across 37 rppd units of w=1u l=1u, beside 1 MOhm and 0.2 pF to ground). A fixed 100 uA fails the rms amplitude error row at slow_hot (ss with every card at wcs, 2.375 V, 85 C) |
+| IPTAT | bias input | current into the pin from ln(8)·VT across three rppd units of w=1u l=1u, as the testbenches' bench_iptat builds it (beside 1 MOhm and 0.2 pF to ground). It must follow the rppd unit, because the gain law is graded at exactly this current. A source of 50 uA at 27 C fails the rms amplitude error row |
 
 ## 3. Results
 
