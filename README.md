@@ -36,7 +36,7 @@ The macro's pins are listed in the following table.
 | PD | digital input | CMOS levels from 0 to VCC, high powers the macro down. A 1.2 V high level powers it down but draws more than the 5 uA power-down limit |
 | G[4:0] | digital input | gain code, CMOS levels from 0 to VCC. Code 0 is the reference (highest) state, and each count is 0.5 dB less. A 1.2 V high level sets wrong gain states |
 | IREF | bias input | current into the pin from a source that follows the rppd corner, as the testbenches' bench_iref builds it (1.2 V across 37 rppd units of w=1u l=1u, beside 1 MOhm and 0.2 pF to ground). A fixed 100 uA fails the rms amplitude error row at slow_hot (ss with every card at wcs, 2.375 V, 85 C) |
-| IPTAT | bias input | current into the pin from ln(8)·VT across three rppd units of w=1u l=1u, as the testbenches' bench_iptat builds it (beside 1 MOhm and 0.2 pF to ground). It must follow the rppd unit, because the gain law is graded at exactly this current. A source of 50 uA at 27 C fails the rms amplitude error row |
+| IPTAT | bias input | current into the pin from ln(8)·VT across three rppd units of w=1u l=1u, as the testbenches' bench_iptat builds it (beside 1 MOhm and 0.2 pF to ground). It must follow the rppd unit, because the gain law is graded at exactly this current. A source of the same law that gives 50 uA at 27 C fails the rms amplitude error row |
 
 ## 3. Results
 
