@@ -82,7 +82,7 @@ RBL            12 kOhm             75 uA bleed
 RS             500 Ohm             isolates CBQ and the choke from the loop
 RR0 to RR7     8 x 500 Ohm         base-current drop matched to RS
 RRL            241 Ohm             8 x the choke's 30 Ohm series loss
-RER            12 Ohm              8 x the 1.5 Ohm loss of the 0.2 nH degeneration
+RER            9.04 Ohm            8 x the 1.13 Ohm loss of the 0.15 nH degeneration
 CBQ            cap_cmim 36x36 um   1.9 pF, 7 Ohm at 12 GHz
 CD             cap_cmim 20x20 um   0.6 pF dominant pole on D
 CWI            cap_cmim 4x4 um     IREF wire load
@@ -191,7 +191,7 @@ The slowest part of the bias path is the chain from IREF through the
 NMOS and PMOS mirrors to the diode node D, which brings the bias loop
 up about 9 ns after PD falls. While FC is high, BQ1 is therefore held
 by a replica diode DQ, which is one Nx=1 instance at 0.87 mA with the
-same 12 Ohm emitter resistor as the bias cell's replica, through the
+same 9.04 Ohm emitter resistor as the bias cell's replica, through the
 NMOS pass MNQ (about 300 Ohm, so under 1 ns with CBQ). DQ's VCE equals
 its VBE, close to the replica's 0.9 V, so it also heats like one Q1
 instance. The voltage it forces on BQ1 is within about 2 mV of what
@@ -548,7 +548,7 @@ short:
   +0.5 mV (plain decks ``sc31v11.sp`` and ``sc31v11m.sp``).
 - A PD pulse shorter than about 6 ns gives no fast charge (W5), and FC does
   not fire on a supply ramp with PD low (W6).
-- RER and RRL copy the series losses of the 0.2 nH degeneration inductor
+- RER and RRL copy the series losses of the 0.15 nH degeneration inductor
   and the 4 nH choke as the macro models them, and must follow any change
   of those inductors.
 - At fast_hot the replica's cascode QC runs at only 0.39 V of VCE,

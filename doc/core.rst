@@ -304,7 +304,7 @@ resistance).
      - B1 to E1, lowers Q1's effective fT to roughly three times the band centre
    * - XLE
      - ind_q10
-     - 0.2 nH (1.51 Ohm at DC)
+     - 0.15 nH (1.13 Ohm at DC)
      - Q1 degeneration, E1 to ground
    * - XLCH
      - ind_q10

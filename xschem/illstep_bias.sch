@@ -57,10 +57,10 @@ C {lab_pin.sym} -20 800 0 0 {name=l22 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 770 0 1 {name=l23 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 20 800 0 1 {name=l24 sig_type=std_logic lab=VCC}
 T {35 units = 875 uA, one Q1 instance's current into the replica} 80 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=RER model=rppd body=GND spiceprefix=X b=0 m=1 w=20e-6 l=0.658e-6}
+C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=RER model=rppd body=GND spiceprefix=X b=0 m=1 w=25e-6 l=0.6e-6}
 C {lab_pin.sym} 0 930 0 1 {name=l25 sig_type=std_logic lab=ER}
 C {lab_pin.sym} 0 990 0 1 {name=l26 sig_type=std_logic lab=GND}
-T {12 Ohm = 8 x the 1.5 Ohm series loss of Q1's degeneration inductor (0.2 nH)} 80 940 0 0 0.2 0.2 {}
+T {9.04 Ohm = 8 x the 1.13 Ohm series loss of Q1's degeneration inductor (0.15 nH)} 80 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 1120 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 1090 0 1 {name=l27 sig_type=std_logic lab=CR}
 C {lab_pin.sym} -20 1120 0 0 {name=l28 sig_type=std_logic lab=BR}

@@ -140,10 +140,10 @@ C {lab_pin.sym} 680 1440 0 0 {name=l76 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 720 1470 0 1 {name=l77 sig_type=std_logic lab=AE}
 C {lab_pin.sym} 720 1440 0 1 {name=l78 sig_type=std_logic lab=GND}
 T {one Q1 instance at its own current and VCE near VBE, so A1 is BQ1's final value within a few mV} 780 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 1600 0 0 {name=RDE model=rppd body=GND spiceprefix=X b=0 m=1 w=20e-6 l=0.658e-6}
+C {sg13g2_pr/rppd.sym} 700 1600 0 0 {name=RDE model=rppd body=GND spiceprefix=X b=0 m=1 w=25e-6 l=0.6e-6}
 C {lab_pin.sym} 700 1570 0 1 {name=l79 sig_type=std_logic lab=AE}
 C {lab_pin.sym} 700 1630 0 1 {name=l80 sig_type=std_logic lab=GND}
-T {12 Ohm, as RER in the bias cell} 780 1580 0 0 0.2 0.2 {}
+T {9.04 Ohm, as RER in the bias cell} 780 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 1760 0 0 {name=MNQ model=sg13_hv_nmos spiceprefix=X w=8e-6 l=0.45e-6 ng=1 m=1}
 C {lab_pin.sym} 720 1730 0 1 {name=l81 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 680 1760 0 0 {name=l82 sig_type=std_logic lab=FC}
