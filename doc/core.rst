@@ -332,6 +332,19 @@ its own, but the collector shot noise referred to the input grows as
 the XLE and XLCH series resistances, so a change of either inductor must be
 passed on to illstep_bias.
 
+The input's real part is about wT·XLE, with wT Q1's transition frequency
+as XCBE lowers it. With 0.2 nH it was 52 to 58 Ohm at slow_hot and 80 to
+112 Ohm at fast_hot and fast_cold, where the reference gain at slow_hot
+fell to 7.505 dB (design failure note "Crossing: reference gain at
+slow_hot"). XLE is 0.15 nH: the sign-off run of 0e27687 gives a
+reference gain of 10.674, 9.767 and 10.610 dB at tt, slow_cold and
+fast_hot (9.469, 8.617 and 9.319 dB with 0.2 nH, sign-off run of b85ee05),
+an input P1dB about 1 dB lower (-9.707 dBm at tt, -9.979 dBm at
+slow_cold, codes 0, 16 and 31) and S11 -9.945 dB at fast_hot (-9.432 dB). The operating point at
+slow_hot is fragile (design review D8): a trial at 0.17 nH found none for
+code 0 there, while every code at 0.15 nH converged at every corner and
+crossing of the S-parameter testbench.
+
 Without XRLF the output port is almost lossless below the band, where the
 output L section reflects nearly all the power and mu tends to 1/\|S22\|,
 because S12 is negligible there. XRLF adds loss at those frequencies (the

@@ -94,55 +94,55 @@ table shows.
      - Rms amplitude error, transistors / model (dB)
      - Reference gain, transistors / model (dB)
    * - tt
-     - 0.109
-     - 3.656 / 3.749
-     - 0.188 / 0.259
-     - 9.469 / 9.627
+     - 0.108
+     - 3.621 / 3.714
+     - 0.186 / 0.253
+     - 10.674 / 10.838
    * - slow_cold
-     - 0.122
-     - 3.564 / 3.679
-     - 0.308 / 0.389
-     - 8.617 / 8.863
+     - 0.121
+     - 3.522 / 3.636
+     - 0.305 / 0.387
+     - 9.767 / 10.031
    * - fast_hot
-     - 0.101
-     - 3.717 / 3.793
-     - 0.297 / 0.265
-     - 9.319 / 9.443
+     - 0.100
+     - 3.691 / 3.768
+     - 0.298 / 0.265
+     - 10.610 / 10.739
    * - slow_hot
-     - 0.127
-     - 3.204 / 3.317
-     - 0.388 / 0.467
-     - 7.505 / 7.777
+     - 0.126
+     - 3.170 / 3.284
+     - 0.389 / 0.468
+     - 8.550 / 8.839
    * - fast_cold
-     - 0.115
-     - 4.840 / 4.941
-     - 0.404 / 0.340
-     - 10.081 / 10.194
+     - 0.114
+     - 4.809 / 4.911
+     - 0.404 / 0.339
+     - 11.520 / 11.637
    * - hbt_wcs
-     - 0.160
-     - 3.807 / 3.952
-     - 0.342 / 0.433
-     - 8.591 / 8.851
+     - 0.158
+     - 3.767 / 3.912
+     - 0.336 / 0.427
+     - 9.752 / 10.030
    * - hbt_bcs
-     - 0.067
-     - 3.412 / 3.464
-     - 0.281 / 0.248
-     - 9.701 / 9.821
+     - 0.066
+     - 3.381 / 3.433
+     - 0.280 / 0.247
+     - 10.998 / 11.123
 
-At slow_hot the transistors' reference gain is 7.505 dB, below the 8 dB
-of the specification. That crossing is not one of the locked corners and
-stands on the pending list.
+The lowest reference gain is 8.550 dB, at slow_hot. On the netlists
+before the degeneration inductor went from 0.2 to 0.15 nH it was 7.505 dB
+there, below the 8 dB of the specification (design failure note
+"Crossing: reference gain at slow_hot").
 
 The gain falls at every code step at every corner, on the transistors'
 0.2 GHz grid and on the model's 10 MHz grid. The smallest step of the
-model is 0.408 dB at the locked corners (code 0 to 1 at 10 GHz, fast_hot)
+model is 0.409 dB at the locked corners (code 0 to 1 at 10 GHz, fast_hot)
 and 0.403 dB at the crossings (the same step, hbt_bcs).
 
 The model also shows what the drawn core's wiring does. Without the
-extracted capacitors the model's reference gain at tt falls from 9.627 dB
-to 8.105 dB, close to the 7.957 dB that the transistors give on the
-schematic core, and with only the 81 fF of the extraction at OUT it is
-9.566 dB. The output match was tuned with the drawn core in place, and
+extracted capacitors the model's reference gain at tt falls from
+10.838 dB to 9.332 dB, and with only the 81 fF of the extraction at OUT it
+is 10.794 dB. The output match was tuned with the drawn core in place, and
 the capacitance at OUT is what the schematic core lacks.
 
 The noise figure of the reference state at 12 GHz is given below, from
@@ -156,32 +156,38 @@ the noise testbench and from the model's budget.
      - Model (dB)
      - Model, codes 0 to 31 (dB)
    * - tt
-     - 3.150
-     - 2.756
-     - 2.76 to 10.59
+     - 3.077
+     - 2.675
+     - 2.68 to 9.56
    * - slow_cold
-     - 3.318
-     - 2.632
-     - 2.63 to 10.43
+     - 3.246
+     - 2.550
+     - 2.55 to 9.47
    * - fast_hot
-     - 2.910
-     - 2.703
-     - 2.70 to 10.63
+     - 2.837
+     - 2.626
+     - 2.63 to 9.52
 
 The model's noise figure is 0.2 to 0.7 dB lower than the noise
 testbench's. The model leaves out the bias circuits, whose noise reaches
 B1 through the choke, and the HBTs' collector resistances. No run has
 split the difference between them. At tt, Q1's base resistance gives
-37 % of the model's added noise, Q1's collector shot noise 18 %, Q1's
-emitter resistance 14 %, the input match 9 % and Q2's collector shot
-noise 8 %.
+39 % of the model's added noise, Q1's collector shot noise 19 %, Q1's
+emitter resistance 15 %, the input match 9 % and Q2's collector shot
+noise 6 %.
 
 The noise figure rises with the code, because the gain falls while the
 noise of Q2, Q3 and the load does not. The dynamic range of a state is
 taken as its input P1dB at 12 GHz (make typical and make corners, every
 code) less the input noise floor over 10 to 15 GHz with the model's noise
-figure of that state. It spans 57.3 dB (code 30) to 76.2 dB at tt, 57.5
-to 73.3 dB at slow_cold and 57.5 to 77.0 dB at fast_hot.
+figure of that state. It spans 58.3 dB (code 30) to 77.0 dB at tt, 58.4
+to 74.1 dB at slow_cold and 58.6 to 77.8 dB at fast_hot. The compression
+points that make model read are of the netlists with the 0.2 nH
+degeneration (f2ee187 and 1e5a86e), because it ran before make typical on
+the present netlists. There make typical now gives code 30's point at tt
+as -10.526 dBm against -9.338 dBm before (runs/typical.txt), so the
+spans at tt are about 1.2 dB too wide; slow_cold and fast_hot have not
+been run on all codes again.
 
 4. Errors across parts
 ======================
@@ -216,12 +222,15 @@ as follows.
 A sample's shift of the pair's dV moves every state along the nominal law
 of the model, interpolated between the 32 states. The record draws 2000
 samples at tt with a fixed seed and compares them with the ten transistor
-seeds of make corners (runs/corners.txt). The wake cell, the switch tree,
+seeds of make corners (runs/corners.txt, netlists of f2ee187 with the
+0.2 nH degeneration). The wake cell, the switch tree,
 RO and the hinge replica QB are left out.
 
-The model's rms amplitude error across parts averages 0.353 dB, with 90 %
-of the samples below 0.518 dB and 29.6 % over 0.4 dB. The ten transistor
-seeds give 0.225 to 0.634 dB, four of them over 0.4 dB, so the model
+The model's rms amplitude error across parts averages 0.350 dB, with 90 %
+of the samples below 0.515 dB and 28.7 % over 0.4 dB. The ten transistor
+seeds of make corners give 0.225 to 0.634 dB, four of them over 0.4 dB
+(the sign-off run of 0e27687, with 0.15 nH, gives 0.219 to 0.633 dB with
+four over), so the model
 agrees that about a third of the parts miss the row. The spread of dV by
 code follows the seeds at the shallow codes (2.93 mV against 3.05 mV at
 code 0) and falls short of them at the deep codes (0.73 mV against
@@ -235,7 +244,7 @@ below.
    * - Group
      - Rms departure (dB)
    * - tail
-     - 0.166
+     - 0.174
    * - pair
      - 0.102
    * - references

@@ -55,3 +55,18 @@ The trial of ``make typical`` with the schematic netlists before the wake
 cell's redesign (runs/typical.txt) gives a move of +0.108 dB for code 0
 (-3.653 dBm in the testbench, -3.545 dBm held) and +0.023 dB for code 31
 (-11.526 dBm, -11.503 dBm).
+
+5. Again, with the 0.15 nH degeneration
+---------------------------------------
+
+``make typical TYPICAL_J=6`` on the netlists of 0e27687 (runs/typical.txt),
+where Q1's degeneration inductor is 0.15 nH, repeated the check. Code 0
+moved by +0.114 dB (-5.195 dBm in the testbench, -5.081 dBm held), within
+0.2 dB. Code 31 moved by +0.359 dB (-9.707 dBm in the testbench, -9.348 dBm
+with -11 to -8 dBm held for 204 periods), and a held level's gain still
+drifts by up to 0.273 dB after its first 6 periods. The testbench's
+24-period holds now read code 31's point 0.36 dB low: the row is not
+flattered, but the figure does not stand within 0.2 dB. The cause of the
+longer lag with the smaller inductor has not been simulated, and the
+testbench is unchanged. The check stands on the pending list under
+make_typical.

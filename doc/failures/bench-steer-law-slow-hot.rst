@@ -42,3 +42,18 @@ At tt the law is the same as before to the printed digits (dV of 76.47 mV
 for 15.5 dB, -74.66 mV for 0.5 dB), and the run takes 34 s against
 about 2 min, because the seeded operating points converge without gmin
 stepping.
+
+5. Again, with the 0.15 nH degeneration
+---------------------------------------
+
+``make crossed`` on the netlists of 0e27687, where Q1's degeneration
+inductor is 0.15 nH instead of 0.2 nH (runs/crossed.txt), stopped the
+testbench at slow_hot after its 30-minute time-out. The run log holds the
+operating points and AC analyses of about 134 of the 141 steps, so the
+step that stalled lies near dV = +118 mV. There dynamic gmin stepping,
+true gmin stepping and source stepping failed, naming the inner base of
+a Q2 instance, and the transient fallback did not finish. The seeded
+start of section 3 no longer carries that step. No fix is made yet; the
+run stands on the pending list under make_crossed, and the law at
+slow_hot has no figure on these netlists. At fast_cold, hbt_wcs and
+hbt_bcs the testbench ran to the end in under a minute each.
