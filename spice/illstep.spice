@@ -21,9 +21,11 @@ Xtraces tail e2 e3                                illstep_traces
 Xcin    rfin  nin   cap_cmim  w=36.46e-6  l=36.46e-6  m=1
 Xlin    nin   b1    ind_q10   l=0.2n
 Xcbe    b1    e1    cap_cmim  w=14.09e-6  l=14.09e-6  m=1
-* Q1's input real part is about wT*Le: 0.15 nH puts it near 50 Ohm at
-* slow_hot and keeps it under 75 Ohm at the fast corners. The bias replica's
-* RER and the wake cell's RDE carry 8 times its 1.13 Ohm series loss.
+* Q1's input real part is about wT*Le, 52 to 112 Ohm over the corners with
+* 0.2 nH. 0.15 nH lifts the reference gain by about 1.1 dB at every corner
+* (8.55 dB at slow_hot against the 8 dB row) and brings S11 at fast_hot to
+* -9.9 dB. The bias replica's RER and the wake cell's RDE carry 8 times its
+* 1.13 Ohm series loss.
 Xle     e1    gnd   ind_q10   l=0.15n
 
 * bias choke from the decoupled mirror output
